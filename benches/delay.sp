@@ -57,13 +57,15 @@ meas tran sen_1  when v(xdut.sen)=$&vdd_half rise=1
 meas tran q_1    when v(q)=$&vdd_half rise=1
 meas tran sen_2  when v(xdut.sen)=$&vdd_half rise=2
 meas tran q_2    when v(q)=$&vdd_half fall=1
+meas tran sen_1_end when v(xdut.sen)=$&vdd_half fall=1
+let sen_width_ns = (sen_1_end - sen_1) * 1e9
 let rise_ns = (q_1 - sen_1) * 1e9
 let fall_ns = (q_2 - sen_2) * 1e9
 let read_ns = rise_ns
 if fall_ns > rise_ns
   let read_ns = fall_ns
 end
-print rise_ns fall_ns read_ns
+print rise_ns fall_ns read_ns sen_width_ns
 
 * First read: bit lines, A nodes and junction bias
 let sen_1_50p = sen_1 + 50p
