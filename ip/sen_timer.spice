@@ -52,8 +52,7 @@ XND5 hn5  d4    VSS   VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p 
 * ---------------------------------------------------------------------------
 * Edge restore
 * ---------------------------------------------------------------------------
-* Plain inverters square up the slow chain output. Fed straight from d5, the
-* pulse former and SEN driver conducted through most of the falling edge.
+* plain inverters square up the slow chain output for the pulse former
 XPR0 d6   d5   VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
 XNR0 d6   d5   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XPR1 d7   d6   VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.286p as=0.286p pd=2.36u ps=2.36u
