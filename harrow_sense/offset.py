@@ -1,0 +1,347 @@
+# ---------------------------------------------------------------------------
+# offset.py  resistance offset of the read path by bisection
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "ip" / "harrow_sense.spice"
+
+LOW_END    = -0.5
+HIGH_END   = 0.5
+RESOLUTION = 0.0025
+
+LOW_SHARE  = 0.1
+HIGH_SHARE = 0.9
+
+
+class OffsetError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Bisection
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Offset:
+    d0: float
+    d1: float
+    probes: int
+
+    @property
+    def offset_pct(self):
+        return 100.0 * (self.d0 + self.d1) / 2.0
+
+    @property
+    def unresolved_pct(self):
+        return 100.0 * (self.d1 - self.d0)
+
+
+def checked(outcome, d):
+    if outcome is not None and outcome not in (0, 1):
+        raise OffsetError(f"read at d = {d:+.6f} returned {outcome!r}, not 0, 1 or None")
+    return outcome
+
+
+def bracket(reads, bit):
+    """(lo, hi) around the resolved-`bit` edge, narrowed by every read so far."""
+    if bit == 0:
+        lo = max(d for d, outcome in reads.items() if outcome == 0)
+        hi = min(d for d, outcome in reads.items() if d > lo and outcome != 0)
+    else:
+        hi = min(d for d, outcome in reads.items() if outcome == 1)
+        lo = max(d for d, outcome in reads.items() if d < hi and outcome != 1)
+    return lo, hi
+
+
+def find_edge(read, reads, bit, resolution):
+    lo, hi = bracket(reads, bit)
+    while hi - lo > resolution:
+        middle = (lo + hi) / 2.0
+        outcome = reads[middle] = checked(read(middle), middle)
+        below_edge = outcome == 0 if bit == 0 else outcome != 1
+        if below_edge:
+            lo = middle
+        else:
+            hi = middle
+
+
+def measure(read, low=LOW_END, high=HIGH_END, resolution=RESOLUTION):
+    """d0 and d1 of a read function that maps d to 0, 1 or None (unresolved)."""
+    reads = {low: checked(read(low), low), high: checked(read(high), high)}
+    if reads[low] != 0:
+        raise OffsetError(f"d = {low:+.4f} reads {reads[low]}, not a resolved 0")
+    if reads[high] != 1:
+        raise OffsetError(f"d = {high:+.4f} reads {reads[high]}, not a resolved 1")
+
+    # The second search can read 0 inside the first one's last step, so both
+    # edges are taken from every read rather than from either search alone.
+    find_edge(read, reads, 0, resolution)
+    find_edge(read, reads, 1, resolution)
+    d0 = max(d for d, outcome in reads.items() if outcome == 0)
+    d1 = min(d for d, outcome in reads.items() if outcome == 1)
+    return Offset(d0, d1, len(reads))
+
+
+# ---------------------------------------------------------------------------
+# Probe deck
+# ---------------------------------------------------------------------------
+
+DECK = """\
+offset probe of harrow_sense
+.include "{header}"
+.include "{netlist}"
+.include "{top}"
+.include "{stdcells}"
+.csparam vdd_param={{vdd}}
+
+* supplies
+Vdd    vdd         0 {{vdd}}
+Vss    vss         0 0
+
+* input drivers
+Vsel0  sel0_drive  0 pwl(0 0 20n 0 20.08n {{vdd}})
+Vstart start_drive 0 pwl(0 0 30n 0 30.08n {{vdd}} 40n {{vdd}} 40.08n 0)
+xbsel0  sel0  sel0_drive  vdd vss sg13g2_buf_2
+xbsel1  sel1  vss         vdd vss sg13g2_buf_2
+xbsel2  sel2  vss         vdd vss sg13g2_buf_2
+xbsel3  sel3  vss         vdd vss sg13g2_buf_2
+xbsel4  sel4  vss         vdd vss sg13g2_buf_2
+xbsel5  sel5  vss         vdd vss sg13g2_buf_2
+xbsel6  sel6  vss         vdd vss sg13g2_buf_2
+xbsel7  sel7  vss         vdd vss sg13g2_buf_2
+xbstart start start_drive vdd vss sg13g2_buf_2
+
+* read path
+xdut vdd vss start sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ mp0 mp1 mp2 mp3 mp4 mp5 mp6 mp7 mn0 mn1 mn2 mn3 mn4 mn5 mn6 mn7 sl q qb harrow_sense
+
+* capture flop on Q
+xcapture capture capture_n vss q vdd vdd vss sg13g2_dfrbp_1
+
+* junctions
+.model mtj_bench mtj
+Nmp0 mp0 sl mtj_bench state=0 scale={scale:.9f}
+Nmn0 mn0 sl mtj_bench state=0
+{others}
+
+* Lines and latch start discharged and at Q = 0, as after wake-up, so the
+* precharge is part of every probe and a read of 1 must flip the latch.
+.ic v(xdut.blp)=0 v(xdut.bln)=0 v(sl)=0 v(q)=0 v(qb)={{vdd}}
+
+.control
+set num_threads=1
+save v(xdut.sen) v(xdut.outp) v(xdut.outn) v(xdut.blp) v(xdut.bln) v(q)
+
+* Steps of at most 100 ps are enough: at tt the bisection found the same
+* d0 and d1 with 10 ps steps, which take about three times as long.
+tran 100p 41n
+
+let supply   = vdd_param
+let half     = 0.5 * supply
+let sen_high = 0.9 * supply
+
+* The window closes where SEN leaves 90% of VDD, before the precharge
+* devices turn back on and pull the low output up.
+{measures}
+
+echo offset_probe_begin
+print supply {names}
+print {flags}
+echo offset_probe_end
+.endc
+.end
+"""
+
+MEASURES = {
+    "sen_rise": "when v(xdut.sen)=$&half rise=1",
+    "sen_fall": "when v(xdut.sen)=$&sen_high fall=1 td=$&sen_rise",
+    "outp_min": "min v(xdut.outp) from=$&sen_rise to=$&sen_fall",
+    "outn_min": "min v(xdut.outn) from=$&sen_rise to=$&sen_fall",
+    "outp_end": "find v(xdut.outp) at=$&sen_fall",
+    "outn_end": "find v(xdut.outn) at=$&sen_fall",
+    "blp_sen":  "find v(xdut.blp) at=$&sen_rise",
+    "bln_sen":  "find v(xdut.bln) at=$&sen_rise",
+    "q_end":    "find v(q) at=41n",
+}
+
+# A failed measure leaves its vector at this mark, which no time or
+# voltage of the probe can reach.
+UNSET = "1e99"
+UNSET_BELOW = "1e98"
+
+EXPECTED = {"supply", *MEASURES, *(f"ok_{name}" for name in MEASURES)}
+
+
+def probe_deck(scale, header, netlist, top=None, pdk_root=None):
+    top = top or TOP
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise OffsetError("PDK_ROOT is not set, so the kit's standard cells can't be found")
+    stdcells = Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+    others = []
+    for context in range(1, 8):
+        others.append(f"Nmp{context} mp{context} sl mtj_bench state=0")
+        others.append(f"Nmn{context} mn{context} sl mtj_bench state=1")
+
+    measures = []
+    for name, statement in MEASURES.items():
+        measures.append(f"let {name} = {UNSET}")
+        measures.append(f"meas tran {name} {statement}")
+        measures.append(f"let ok_{name} = {name} lt {UNSET_BELOW}")
+
+    return DECK.format(header=header, netlist=netlist, top=top, stdcells=stdcells,
+                       scale=scale, others="\n".join(others), measures="\n".join(measures),
+                       names=" ".join(MEASURES), flags=" ".join(f"ok_{name}" for name in MEASURES))
+
+
+# ---------------------------------------------------------------------------
+# Simulation and log
+# ---------------------------------------------------------------------------
+
+ERRORS = re.compile(
+    r"^\s*(error|fatal)\b|failed|timestep too small|aborted|not a valid|unable to open|"
+    r"undefined|unknown (subckt|model|device|parameter)|too (few|many) parameters|"
+    r"cannot|can't|singular matrix|no such",
+    re.IGNORECASE)
+
+RESULT = re.compile(r"^(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
+
+
+def run_deck(deck, simulator=("ngspice", "-b"), timeout=600):
+    """Run one deck in its own folder and return the log, stdout then stderr."""
+    deck = Path(deck)
+    try:
+        done = subprocess.run([*simulator, deck.name], cwd=deck.parent, capture_output=True,
+                              text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise OffsetError(f"the simulator {simulator[0]} was not found") from None
+    except subprocess.TimeoutExpired:
+        raise OffsetError(f"{deck} ran past {timeout} s") from None
+    log = done.stdout + "\n" + done.stderr
+    deck.with_suffix(".log").write_text(log)
+    if done.returncode != 0:
+        raise OffsetError(f"the simulator exited with {done.returncode} on {deck}")
+    return log
+
+
+def parse_log(text):
+    """Every figure of the result block, each checked by its own flag."""
+    for line in text.splitlines():
+        if ERRORS.search(line):
+            raise OffsetError(f"simulator error: {line.strip()}")
+
+    lines = [line.strip() for line in text.splitlines()]
+    if lines.count("offset_probe_begin") != 1 or lines.count("offset_probe_end") != 1:
+        raise OffsetError("the log holds no single result block")
+    begin, end = lines.index("offset_probe_begin"), lines.index("offset_probe_end")
+    if end < begin:
+        raise OffsetError("the result block ends before it begins")
+
+    values = {}
+    for line in lines[begin + 1:end]:
+        if not line:
+            continue
+        found = RESULT.match(line)
+        if not found:
+            raise OffsetError(f"unreadable line in the result block: {line!r}")
+        name, number = found.group(1), float(found.group(2))
+        if name not in EXPECTED or name in values:
+            raise OffsetError(f"unexpected or repeated figure {name} in the result block")
+        if not math.isfinite(number):
+            raise OffsetError(f"{name} is not finite")
+        values[name] = number
+
+    missing = EXPECTED - set(values)
+    if missing:
+        raise OffsetError(f"the result block lacks {', '.join(sorted(missing))}")
+    failed = [name for name in MEASURES if values[f"ok_{name}"] != 1.0]
+    if failed:
+        raise OffsetError(f"measures failed: {', '.join(failed)}")
+    return {name: values[name] for name in ("supply", *MEASURES)}
+
+
+def read_outcome(values):
+    """0, 1 or None for a read that did not resolve within the SEN pulse."""
+    supply = values["supply"]
+    low, high = LOW_SHARE * supply, HIGH_SHARE * supply
+    p_went_low = values["outp_min"] <= low
+    n_went_low = values["outn_min"] <= low
+
+    if p_went_low and not n_went_low and values["outp_end"] <= low and values["outn_end"] >= high:
+        read = 1
+    elif n_went_low and not p_went_low and values["outn_end"] <= low and values["outp_end"] >= high:
+        read = 0
+    else:
+        return None
+
+    q = values["q_end"]
+    if low < q < high:
+        raise OffsetError(f"Q ends at {q:.4f} V, between logic levels, after a resolved read")
+    if int(q >= high) != read:
+        raise OffsetError(f"Q reads {int(q >= high)} while {'OUTP' if read else 'OUTN'} went low")
+    return read
+
+
+# ---------------------------------------------------------------------------
+# Probes in a run folder
+# ---------------------------------------------------------------------------
+
+class Prober:
+    def __init__(self, folder, header, netlist, top=None, simulator=("ngspice", "-b")):
+        self.folder = Path(folder)
+        self.header, self.netlist, self.top = header, netlist, top or TOP
+        self.simulator = simulator
+        self.seconds = []
+
+    def __call__(self, d):
+        probe = self.folder / f"probe_{len(self.seconds):02d}"
+        probe.mkdir(parents=True, exist_ok=True)
+        deck = probe / "deck.sp"
+        deck.write_text(probe_deck(1.0 + d, self.header, self.netlist, self.top))
+
+        start = time.monotonic()
+        values = parse_log(run_deck(deck, self.simulator))
+        self.seconds.append(time.monotonic() - start)
+
+        read = read_outcome(values)
+        print(f"probe {len(self.seconds):2d}  d {100 * d:+9.4f} %  read {read}  "
+              f"{self.seconds[-1]:.2f} s", file=sys.stderr, flush=True)
+        return read
+
+
+def main():
+    settings = {}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not os.environ.get(name):
+            print(f"offset: {name} is not set", file=sys.stderr)
+            return 2
+        settings[name] = os.environ[name]
+
+    prober = Prober(Path(settings["SIGNOFF_DIR"]) / "offset", settings["SIGNOFF_HEADER"],
+                    settings["SIGNOFF_NETLIST"])
+    try:
+        found = measure(prober)
+    except OffsetError as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+
+    print(f"offset: {found.probes} probes, {sum(prober.seconds):.1f} s", file=sys.stderr)
+    print(f"offset_pct = {found.offset_pct:.4f}")
+    print(f"unresolved_pct = {found.unresolved_pct:.4f}")
+    print(f"d0_pct = {100 * found.d0:.4f}")
+    print(f"d1_pct = {100 * found.d1:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
