@@ -25,11 +25,16 @@ $(BUILD)/models/mtj.osdi: models/mtj.va
 # Restore sequencer for d_cosim
 # ---------------------------------------------------------------------------
 
-rtl: $(BUILD)/rtl/restore_seq.vvp
+rtl: $(BUILD)/rtl/restore_seq.vvp $(BUILD)/rtl/restore_pair.vvp
 
 $(BUILD)/rtl/restore_seq.vvp: rtl/restore_seq.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# Both read paths of a restore bench share one Icarus engine.
+$(BUILD)/rtl/restore_pair.vvp: rtl/restore_seq.sv benches/restore_pair.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s restore_pair -o $@ $^
 
 # ---------------------------------------------------------------------------
 # Sizing tables
