@@ -44,9 +44,10 @@ stands in ``signoff/pending``.
        the whole offset limit, 6 to 10 um gates break the energy limit.
      - blocker
      - 2 um TG NMOS and one large matched clamp pair (4 um by 0.5 um).
-     - Offset bench at the slow corner. The split run with mismatch on the
-       series devices alone and then on the core alone is not run yet and
-       stands in the pending list.
+     - Offset bench at the slow corner. The split run, recorded in
+       doc/failures.rst, gave 4.1% of R_P from the series devices alone and
+       7.7% from the first-cut core alone, which led to the resized core.
+       The per-net energy breakdown comes with the datasheet (pending).
    * - R4
      - A 40-sample sigma lies within 0.81 to 1.18 times the true sigma,
        so a design budgeted at exactly 8% fails about half the time.

@@ -48,6 +48,10 @@ The row stays in the pending list. Attempts so far are listed below.
      - timer starving devices at minimum width and smaller switches, after
        the change of 1.1, which had raised the figure to 493 fJ
      - 457 fJ (kept)
+   * - (after 1.3 and 1.4)
+     - select gate nets renamed (1.3), then 2 um evaluation and latch NMOS
+       for offset (1.4)
+     - 454 fJ, then 474 fJ
 
 The remaining energy is dominated by the full discharge of both bit lines,
 SL and the fourteen unselected junction tops during the pulse. A third
@@ -66,3 +70,45 @@ restore bench, whose read paths load every select line, showed the fight at
 each edge. The gate nets are now ``gate0`` to ``gate7`` and ``gateb0`` to
 ``gateb7``. After the fix the energy bench gave 454 fJ at tt and the standby
 bench 0.41 uA at the fast corner.
+
+1.4 Offset sigma over the limit at the slow corner
+--------------------------------------------------
+
+The full run of the first cut gave 9.59% of R_P over 40 samples at the
+slow corner against the specification's 8%
+(``signoff run signoff/harrow_sense.toml``, schematic). Two runs of the
+offset bench at the slow corner with mismatch switched off (``mm_ok=0``)
+on part of the devices split it as 4.1% from the series devices (clamps
+and transmission gates) alone and 7.7% from the core alone, against
+budgets of 4.4% and 5.2%. Core variants with 40 samples each gave the
+figures below, all at the slow corner on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core variant
+     - Mismatch on
+     - Sigma
+   * - inverters at four times the area (L = 0.26 um)
+     - core
+     - 7.05%
+   * - the same, with latch, evaluation and feedback devices doubled
+     - core
+     - 9.07%
+   * - inverters at four times the area, latch and evaluation NMOS 2 um
+     - core
+     - 6.45%
+   * - inverters at four times the area, PM4 and PM5 at L = 0.26 um
+     - core
+     - 8.08%
+   * - inverters at four times the area, latch and evaluation NMOS 2 um
+     - all
+     - 7.56% (521 fJ a read)
+   * - first-cut inverters, latch and evaluation NMOS 2 um
+     - all
+     - 6.63% (474 fJ a read, kept)
+
+The kept variant meets the limit but not the 6.8% design target with
+much margin, and each 40-sample figure carries about 11% of statistical
+spread. Weaker or stronger feedback devices both made the offset worse,
+which was not investigated further.

@@ -9,8 +9,9 @@
 * ---------------------------------------------------------------------------
 XPM0 OUTP OUTN VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
 XPM1 OUTN OUTP VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
-XNM0 OUTP OUTN cp   VSS sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
-XNM1 OUTN OUTP cn   VSS sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
+* NMOS at 2 um: their threshold mismatch sets part of the core offset
+XNM0 OUTP OUTN cp   VSS sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
+XNM1 OUTN OUTP cn   VSS sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
 
 * ---------------------------------------------------------------------------
 * Precharge
@@ -36,8 +37,9 @@ XNM6 SL   SEN  VSS  VSS sg13_lv_nmos w=8u   l=0.13u ng=4 ad=1.52p  as=2.12p  pd=
 * ---------------------------------------------------------------------------
 * Inverters Inv.0 and Inv.1
 * ---------------------------------------------------------------------------
-* strong pull-ups put the trip point high, so the faster A node is read
-* early while the feedback still holds the slower one above it
+* Strong pull-ups put the trip point high, so the faster A node is read
+* early while the feedback still holds the slower one above it. Four times
+* the area bought little offset for 47 fJ a read, so they stay small.
 XPI0 bp   ap   VDD  VDD sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
 XNI0 bp   ap   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
 XPI1 bn   an   VDD  VDD sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
@@ -46,9 +48,10 @@ XNI1 bn   an   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p  as=0.17p  pd=
 * ---------------------------------------------------------------------------
 * Evaluation
 * ---------------------------------------------------------------------------
-* crossed: the faster side's inverter pulls the slower side's output low
-XNM2 cp   bn   VSS  VSS sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
-XNM3 cn   bp   VSS  VSS sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
+* Crossed: the faster side's inverter pulls the slower side's output low.
+* 2 um, as the latch NMOS, for the core offset at the slow corner.
+XNM2 cp   bn   VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
+XNM3 cn   bp   VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
 
 * ---------------------------------------------------------------------------
 * Feedback PM4 and PM5
