@@ -31,7 +31,41 @@ evaluation and sets Q.
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from one run of `.ci/run` on a clean clone of main
+with an empty HOME (`signoff run signoff/harrow_sense.toml`, 15 minutes on
+8 cores), made before this table was written in. Every figure is from the schematic, with estimated wire
+loads, since no block is drawn yet. Rows that the specification asks for
+extracted are therefore not signed off, and the drawn core stands in
+`signoff/pending`.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| restore_typical: eight contexts, TMR 100%, 0x55 and 0xAA | 0 bits | 0 | tt | met, schematic |
+| restore_corners: the same at every corner | 0 bits | 0 | tt, slow, fast, sf, fs | met, schematic |
+| restore_codes (own row): 0x33 and 0x0F | 0 bits | 0 | tt | met, schematic |
+| read_delay: SEN to Q 50%, flip-flop load | 1 ns | 0.888 ns | slow, -40 C, 1.0 V (worst of 20) | met on the schematic, extraction pending |
+| read_delay_stretch | 0.5 ns | 0.888 ns | slow, -40 C, 1.0 V | missed (stretch) |
+| offset_sigma: 40 samples | 8% of R_P | 6.61% | slow | met on the schematic, extraction pending |
+| offset_sigma_stretch | 5% of R_P | 6.61% | slow | missed (stretch) |
+| tmr50_reads: TMR 50%, worst variations | 0 reads | 0 | tt, slow, fast, sf, fs | met, schematic |
+| read_energy | 300 fJ | 474 fJ | tt | missed, pending |
+| standby_current | 1 uA | 0.42 uA | fast | met, schematic |
+| model_delay | 15% | none | tt | model not built, pending |
+| logic_bench, logic_reset | 0 | none | | logic bench not built, pending |
+| flow_setup_slack, flow_hold_slack, flow_violations | | none | | flow not built, pending |
+
+The worst read delay of each corner, over both temperature ends and both
+supply ends, is given in the next table, from the same run.
+
+| Corner | tt | slow | fast | sf | fs |
+|---|---|---|---|---|---|
+| read delay (ns) | 0.720 | 0.888 | 0.581 | 0.705 | 0.737 |
+
+The same run's restore bench read back 0x55 and 0xAA at every corner, and
+0x33 and 0x0F at typical. Its supply current after done, for both read
+paths together, was 0.08 to 0.10 uA at tt, slow and fs, 0.34 uA at sf and
+0.92 uA at the fast corner. The planted fault (evaluation devices wired
+uncrossed) failed tmr50_reads as it must.
 
 ## 3 Set-up and use
 
