@@ -33,10 +33,10 @@ evaluation and sets Q.
 
 The figures below come from one run of `.ci/run` on a clean clone of main
 with an empty HOME (`signoff run signoff/harrow_sense.toml`, 15 minutes on
-8 cores), made before this table was written in. Every figure is from the schematic, with estimated wire
-loads, since no block is drawn yet. Rows that the specification asks for
-extracted are therefore not signed off, and the drawn core stands in
-`signoff/pending`.
+8 cores), at the commit before this table. Every figure is from the
+schematic with estimated wire loads, since no block is drawn yet. Rows that
+the specification asks for extracted are therefore not signed off, and the
+drawn core stands in `signoff/pending`.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
