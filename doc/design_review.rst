@@ -60,8 +60,9 @@ stands in ``signoff/pending``.
        bisection that must keep a half cannot finish.
      - major
      - Two bisections find the resolved-0 and resolved-1 edges. The offset
-       is their midpoint and the unresolved width is printed. t_SEN is
-       at least 2.2 ns at every corner.
+       is their midpoint and the unresolved width is printed. In the delay bench
+       t_SEN is 1.7 to 5.5 ns, and at least 4.5 times the read delay at
+       TMR 100%, at each corner and end of supply and temperature.
      - Unit tests of the bisection on comparators with a known trip point
        and unresolved band, in both orders, and on garbled or missing
        simulator output.

@@ -22,7 +22,11 @@ the edge. The width also changed by a factor of four between 1.0 V and
 1.3 um long. The channel then acts as a distributed RC, and the width spans
 2.2 to 3.9 ns over the corners with a ratio to the read delay of at least
 4.6 (scratch runs of the timer inside the read path at tt, ss at -40 C and
-1.0 V, ss at -40 C and 1.32 V, ff at 125 C and 1.32 V and 1.0 V, and fs).
+1.0 V, ss at -40 C and 1.32 V, ff at 125 C and 1.32 V and 1.0 V, and fs,
+with plain resistors for the junctions). In the CI run of the delay bench,
+with the junction model, the width spans 1.7 to 5.5 ns over the five
+corners and both ends of supply and temperature, at least 4.5 times the
+read delay in each.
 
 1.2 Energy per read over the limit
 ----------------------------------

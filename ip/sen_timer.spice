@@ -21,8 +21,9 @@ XNI1 st   stb   VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd
 * output side of the switches, because on the rail side their channel
 * charge fed the output past the starving current. At 1.3 um the channel
 * acts as a distributed RC, and the width tracks the supply far better
-* than with a short device (2.2 to 4.2 ns over the corners). Its width
-* hardly sets the delay, so it is kept at the minimum to save charge.
+* than with a short device (1.7 to 5.5 ns over the corners and both ends
+* of supply and temperature). Its width hardly sets the delay, so it is
+* kept at the minimum to save charge.
 
 XPD1 hp1  st    VDD   VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
 XSP1 d1    VSS   hp1   VDD sg13_lv_pmos w=0.15u l=1.3u  ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
