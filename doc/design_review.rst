@@ -5,6 +5,10 @@ harrow-sense design review
 1 Result
 ========
 
+The first plan and a later change of the read operation were each read by
+reviewers who had only the specification and the description. The table of
+Section 1 covers the plan, and the table of Section 2 the change.
+
 The plan was read by reviewers who had only the specification and the
 plan. They worked concrete cases by hand and reported the faults that they
 could show. A second reading of the plan and the specification added the
@@ -44,17 +48,16 @@ stands in ``signoff/pending``.
        the whole offset limit, 6 to 10 um gates break the energy limit.
      - blocker
      - 2 um TG NMOS and one large matched clamp pair (4 um by 0.5 um).
-     - Offset bench at the slow corner. The split run, recorded in
-       doc/failures.rst, gave 4.1% of R_P from the series devices alone and
-       7.7% from the first-cut core alone, which led to the resized core.
-       The per-net energy breakdown comes with the datasheet (pending).
+     - Row offset_sigma at the slow corner on the extracted core, and the
+       split of the read energy by block and phase in doc/recorded_runs.rst
+       (``make energy-split``).
    * - R4
      - A 40-sample sigma lies within 0.81 to 1.18 times the true sigma,
        so a design budgeted at exactly 8% fails about half the time.
      - minor
      - Design target 6.8% (stretch 4.2%).
-     - 200-sample offset run at the slow corner, a make target not run
-       yet (pending).
+     - ``make offset-200``, the 200-sample offset run at the slow corner,
+       recorded in doc/recorded_runs.rst.
    * - R5
      - Near the trip point the REDSA does not resolve within t_SEN, and a
        bisection that must keep a half cannot finish.
@@ -85,8 +88,8 @@ stands in ``signoff/pending``.
      - Bias restated per corner. Benches print the peak junction voltage
        after SEN rises and the value when the first inverter switches
        (``vj_peak``, ``vj_switch``).
-     - tmr50 bench at every corner. The 40-sample TMR 50% run at the fast
-       and sf corners is a make target not run yet (pending).
+     - tmr50 bench at every corner, and ``make tmr50-mismatch`` (40
+       samples at the fast and sf corners) in doc/recorded_runs.rst.
    * - R9
      - The model's offset had no block simulation at its corner.
      - minor
@@ -102,9 +105,9 @@ stands in ``signoff/pending``.
    * - R11
      - An analog configuration without locked limits.
      - none
-     - The analog configuration of a drawn block uses the locked tt, slow
-       and fast corners.
-     - Comes with the drawn core (pending).
+     - The analog configuration of the drawn core includes the locked
+       harrow_sense_core.limits.toml (tt, slow and fast).
+     - signoff/harrow_sense_core.toml, run whole in CI.
    * - S1
      - With pattern 0x55 alone, two swapped select lines or one open
        transmission gate pass, because four contexts share each value.
@@ -124,3 +127,95 @@ stands in ``signoff/pending``.
        (``cold_clip = 1``, the default). Hot corners keep the falling law.
      - Known-answer tests of the junction model at both temperature ends,
        with and without the clip.
+
+
+2 Review of the changed read operation
+======================================
+
+The change that ends the read early and keeps the bit lines, SL and the
+junction tops at 0 V between reads (README, Section 1) was described and
+read twice before it was built in full, by a different reviewer each time,
+each with only the specification and the description. The first reading
+was of a version with two series switches in each bit-line path. The second
+was of the version with one switch gated by read. Their cases are listed
+below with the fix and the cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - C1
+     - Two series switches per bit line add about 45% of R_P at ss,
+       -40 C, 1.0 V, so every offset term referred to resistance grows by
+       about 25%.
+     - major
+     - One read switch per side, gated by read.
+     - Row offset_sigma on the extracted core.
+   * - C2
+     - When done rises, busy (opening the path) and hold (turning the
+       A-node precharge on) are each one gate from done, so VDD could reach
+       the junctions for the skew between them.
+     - minor
+     - hold is read delayed by two inverters, so the switch is always open
+       before the precharge turns on.
+     - Structure of redsa.spice; read energy at tt.
+   * - C3
+     - A read that never resolves leaves the previous bit in Q.
+     - minor
+     - None in the circuit. The benches alternate the data and count an
+       output that is not beyond 10%/90% of VDD at SEN fall as an error
+       (R6).
+     - restore and tmr50 benches.
+   * - C4
+     - done could trip on the outputs' common mode near 0.5 V at ss,
+       -40 C, 1.0 V, where VDD is below Vtn + abs(Vtp), and end a read that
+       has not decided.
+     - major (not shown by simulation)
+     - None. A sharper done (two inverters after the NAND) was tried and
+       raised the 20-sample offset at the slow corner from 6.6% to 8.2%,
+       which fits this case: the slow rise of the plain NAND filters short
+       dips. The plain NAND with weak pull-ups stays.
+     - Row offset_sigma at the slow corner, whose bisection also prints the
+       unresolved band. The sweep of 0.01% steps around the trip point with
+       a count of done edges was not run.
+   * - C5
+     - At SEN fall the C-node pull-down under the low output still
+       conducts while PM2/PM3 precharge the outputs, a ratioed fight that
+       could lock the amplifier at fs.
+     - major
+     - None. The two 0.3 um pull-down devices in series with the latch
+       NMOS are about a third of PM2 at tt. At L = 0.5 um they would be
+       weaker still, but then the low output of the extracted core stayed at
+       10% of VDD at the fast corner (core_redsa_reads failed), so L stays
+       at 0.13 um.
+     - restore bench at every corner (a locked amplifier fails every later
+       read). A 40-sample mismatch run at fs was not made.
+   * - C6
+     - The read-switch resistance dilutes every other offset term at the
+       slow corner.
+     - major
+     - Accepted at 2 um. The A-node release was moved later (hold
+       inverters at L = 0.26 um), which took the 20-sample offset at the
+       slow corner from 7.75% to about 6.6% in scratch runs. Moving the
+       switch above the clamp was tried as a PMOS and failed at the slow
+       corner, because the PMOS stops conducting once the A node falls to
+       about abs(Vtp).
+     - Row offset_sigma on the extracted core.
+   * - C7
+     - Energy, read delay and the SEN width against the resolve time have
+       small margins for what extraction adds.
+     - minor
+     - None beyond the sizes.
+     - Rows read_energy, read_delay and sen_resolve_margin on the extracted
+       core in CI.
+   * - C8
+     - With NM6 on VDD, SL is grounded permanently; a later write path
+       needs it switched again.
+     - note
+     - None now.
+     - None.

@@ -57,10 +57,44 @@ The row stays in the pending list. Attempts so far are listed below.
        for offset (1.4)
      - 454 fJ, then 474 fJ
 
-The remaining energy is dominated by the full discharge of both bit lines,
-SL and the fourteen unselected junction tops during the pulse. A third
-attempt must cut that discharge once the latch has resolved, or lower the
-bit-line capacitance, and is not made yet.
+The remaining energy was dominated by the full discharge of both bit lines,
+SL and the fourteen unselected junction tops during the pulse. The later
+attempts below were made with the energy bench split by block (each leaf on
+its own supply) and by phase, at tt on the schematic, in scratch decks
+built from the same netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Energy at tt
+   * - 3
+     - sizes only: smaller timer devices and SEN driver (2 um / 1 um), foot
+       8 um to 4 um, TG PMOS 1 um to 0.5 um
+     - 387 fJ, and the read delay at ss, -40 C, 1.0 V rose to 1.14 ns
+       because the smaller foot and driver slowed the SEN edge (not kept)
+   * - 4
+     - read switches between the clamps and the bit lines (gate SEN), the
+       A-node precharge released two inverters after SEN, SL held at VSS by
+       NM6 with its gate on VDD, timer devices and TG PMOS as in attempt 3
+     - 281 to 305 fJ; the bit lines, SL and the junction tops no longer
+       swing to the clamp level, which removed about 120 fJ. The C-node
+       precharge added later for 1.5 raised it to 328 fJ
+   * - 5
+     - read ended on done (NAND of the outputs): the bit-line path opens and
+       the A nodes recharge as soon as one output is low; timer with three
+       stages of 2.7 um starving devices instead of five of 1.3 um, for the
+       resolve-time row
+     - 272 fJ with a second, series stop switch; 292 fJ with one switch
+       gated through a transmission gate (kept, see 1.7); 288 fJ with the
+       output latch of 1.6 (kept). The energy bench in CI gives the figure
+       of the README.
+
+The SEN timer remains the largest single item at about 90 fJ against its
+40 fJ share, because the starving channels that set the pulse width carry
+about 12 fF a stage. Shorter starving devices shorten the pulse below three
+times the resolve time at ss, -40 C and 1.0 V.
 
 1.3 Select inverters tied back onto their own inputs
 ----------------------------------------------------
@@ -116,3 +150,133 @@ The kept variant meets the limit but not the 6.8% design target with
 much margin, and each 40-sample figure carries about 11% of statistical
 spread. Weaker or stronger feedback devices both made the offset worse,
 which was not investigated further.
+
+1.5 Each read leant towards the opposite of the one before
+-----------------------------------------------------------
+
+Reads of one context held at 2% of R_P apart (both junctions parallel, one
+scaled) returned 1, 0, 1, 0 instead of the same bit four times, and with the
+read switches of attempt 4 even a 5% difference alternated (scratch deck of
+four reads of context 0, tt, schematic). The C nodes were left floating
+during precharge. PM4 and PM5, whose sources are the A nodes at VDD, latched
+the last read's state onto them: 1.115 V on the side that had gone low and
+0.913 V on the other. The lower C node made its latch NMOS stronger at the
+next read. The restore, TMR 50% and offset benches could not see it, because
+their data alternate or each probe starts from a fresh operating point. PMOS
+PM10 and PM11 now precharge both C nodes to VDD while SEN is low, and the
+same four reads give the same bit from a 1% difference.
+
+1.6 Each read leant towards the last result
+-------------------------------------------
+
+With the C nodes fixed, the reads depended on the latch's state: at +2%
+the first read gave 0 with Q starting at 0 and 1 with Q starting at 1
+(scratch deck, tt, schematic). The NAND latch put OUTP and OUTN on the gates
+of NAND stacks whose lower device was on or off with the stored value, about
+2 fF of difference. Each REDSA output now drives one inverter and one PMOS
+gate, whatever the latch holds. The first replacement, a NOR latch behind
+the inverters, made Q rise through two gates and a series PMOS pair, and the
+read delay at ss, -40 C, 1.0 V rose to 1.05 ns. The latch now pulls Q up
+directly from OUTP through a PMOS, pulls it down from the inverted OUTN, and
+keeps it with a weak cross-coupled pair (0.82 ns in the CI delay bench at
+that corner).
+
+1.7 The early end of the read left the low output at 15% of VDD
+---------------------------------------------------------------
+
+Once done recharged the A nodes, the evaluation devices turned off and the
+low output stopped at about 0.15 V at tt and 0.22 V at ff, so every read
+failed the 10%/90% resolution check of the TMR 50% bench (4 errors at tt,
+fast and sf, ``signoff sim signoff/harrow_sense.toml tmr50``). A first fix
+pulled both C nodes to VSS on done. With both C nodes low, PM4 and PM5
+connected the recharging A nodes to them, and VDD reached VSS through PM6,
+PM4 and the pull-down for the rest of SEN: 669 fJ a read. Only the C node
+under the low output is now pulled down, through one NMOS gated by the other
+output and one gated by done, and the latch holds the low output at VSS
+statically.
+
+The first version of the early end had two switches in series in each bit
+line path (one on SEN for a fast start, one on busy to stop), and the order
+in which busy opened the path and hold turned the precharge back on was not
+fixed. The review of the change showed that the second switch adds about
+45% of R_P in series at ss, -40 C, 1.0 V, and that a skew between busy and
+hold could drive VDD into the junctions. One switch per side is now gated
+by read, a copy of SEN through a transmission gate that done opens and
+pulls low, and hold is read delayed by two inverters.
+
+1.8 SEN shorter than three resolve times at the slow corner
+-----------------------------------------------------------
+
+The first resolve bench gave a ratio of 2.1 between the SEN width and the
+resolve time from a 1% junction difference at ss, -40 C, 1.0 V (SEN
+3.2 ns, resolve 1.5 ns), and 3.15 at fs, -40 C, 1.0 V. The starved chain is
+slowest when hot and the REDSA when cold. Three stages with 2.7 um starving
+devices replace the five of 1.3 um; a single stage of 6 um and stages with
+one starving device each gave shorter pulses for more charge and were not
+kept.
+
+1.9 Offset sigma over the limit after the change of the read operation
+-----------------------------------------------------------------------
+
+The changed read path gave 8.15% of R_P over 40 samples at the slow corner
+(``signoff sim signoff/harrow_sense.toml offset``, schematic), with a mean
+of -2.3%. In 20-sample scratch runs at the same corner and seeds, against
+7.75% for the same samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Sigma, 20 samples
+   * - inverter NMOS 0.5 um to 1 um
+     - 7.47%
+   * - hold inverters at L = 0.26 um (A nodes released later)
+     - 6.62% (kept, about 15 fJ more a read at tt)
+   * - the same, with inverter NMOS 1 um
+     - 6.41%
+   * - hold inverters at L = 0.5 um
+     - not measured: two samples did not simulate, and the read delay at
+       ss, -40 C, 1.0 V rose to 1.06 ns
+   * - L = 0.26 um, done sharpened by two inverters, read switches 1.5 um
+     - 8.15% over 18 samples, two did not simulate (see C4 of the design
+       review)
+
+1.10 Offset probes that did not simulate
+----------------------------------------
+
+Three of the scratch samples above stopped before the transient, with gmin
+and source stepping failing on the operating point. Between reads the bit
+lines and several latch nets float, and at ss, -40 C the operating point
+did not always converge. The probe deck now starts the transient from the
+initial conditions (uic), with 30 ns before SEN for the circuit to settle,
+and the failing sample reads normally.
+
+1.11 Low output above 10% of VDD on the extracted core at the fast corner
+------------------------------------------------------------------------
+
+With the C-node pull-downs at L = 0.5 um (against the fight at SEN fall,
+case C5 of the design review) and the hold inverters at L = 0.26 um, the
+REDSA alone on its extracted layout left the low output at 0.136 V against
+the 0.132 V limit at the fast corner (row core_redsa_reads, ``signoff run
+signoff/harrow_sense_core.toml``). After hold falls both C nodes start from
+0 V, and while cp rises through PM5 the weak pull-down held cn too slowly.
+Either change alone passed. The pull-downs are back at L = 0.13 um.
+
+1.12 Extracted core far slower and costlier than its schematic
+--------------------------------------------------------------
+
+With redsa and ctx_select simulated from their extracted layouts, the read
+delay at ss, -40 C, 1.0 V rose from 0.88 ns to 1.31 ns, the read energy at
+tt from 308 fJ to 506 fJ, and the ratio of SEN width to resolve time at
+that corner fell from 3.3 to 2.4 (``signoff sim signoff/harrow_sense.toml
+energy delay resolve tmr50 standby``). The energy split of
+``make energy-split`` puts 356 fJ in the extracted redsa against about
+170 fJ on its schematic. The drawing routes every REDSA net on Metal2
+tracks that span the cell (22.6 um by 17.0 um, 385 um2), with VDD shields
+beside them and the read control in rows of its own above the core, so the
+latch outputs carry about 13 fF of wiring each, the C nodes 10 fF, the
+inverter outputs 7.7 fF and the A nodes 4.8 fF, several times their device
+capacitance. The schematic met all three rows with their wire loads
+estimated at the level above, which left the cell's own wiring out. The fix
+is a compact drawing with short local wiring; it is not made yet, and the
+three rows stand in signoff/pending with these figures.

@@ -133,17 +133,20 @@ Nmp0 mp0 sl mtj_bench state=0 scale={scale:.9f}
 Nmn0 mn0 sl mtj_bench state=0
 {others}
 
-* Lines and latch start discharged and at Q = 0, as after wake-up, so the
-* precharge is part of every probe and a read of 1 must flip the latch.
-.ic v(xdut.blp)=0 v(xdut.bln)=0 v(sl)=0 v(q)=0 v(qb)={{vdd}}
+* Lines start discharged, as after wake-up, and the latch starts at a
+* chosen state.
+.ic v(xdut.blp)=0 v(xdut.bln)=0 v(sl)=0 v(q)={{{start_q}*vdd}} v(qb)={{{start_qb}*vdd}}
 
 .control
 set num_threads=1
 save v(xdut.sen) v(xdut.outp) v(xdut.outn) v(xdut.blp) v(xdut.bln) v(q)
 
+* No operating point: the bit lines and the latch nets float between reads,
+* and on some mismatch samples at the slow corner it did not converge. Every
+* node but those set above starts at 0 V, and 30 ns pass before SEN.
 * Steps of at most 100 ps are enough: at tt the bisection found the same
 * d0 and d1 with 10 ps steps, which take about three times as long.
-tran 100p 41n
+tran 100p 41n uic
 
 let supply   = vdd_param
 let half     = 0.5 * supply
@@ -181,17 +184,31 @@ UNSET_BELOW = "1e98"
 EXPECTED = {"supply", *MEASURES, *(f"ok_{name}" for name in MEASURES)}
 
 
-def probe_deck(scale, header, netlist, top=None, pdk_root=None):
+# States of the seven other contexts (BLP junction, BLN junction)
+OTHERS = {
+    "mixed":        (0, 1),
+    "swapped":      (1, 0),
+    "parallel":     (0, 0),
+    "antiparallel": (1, 1),
+}
+
+
+def probe_deck(scale, header, netlist, top=None, pdk_root=None, others="mixed", start_q=0):
     top = top or TOP
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise OffsetError("PDK_ROOT is not set, so the kit's standard cells can't be found")
     stdcells = Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
-    others = []
+    if others not in OTHERS:
+        raise OffsetError(f"unknown pattern of the other contexts: {others!r}")
+    if start_q not in (0, 1):
+        raise OffsetError(f"the latch can start at Q = 0 or 1, not {start_q!r}")
+    state_p, state_n = OTHERS[others]
+    lines = []
     for context in range(1, 8):
-        others.append(f"Nmp{context} mp{context} sl mtj_bench state=0")
-        others.append(f"Nmn{context} mn{context} sl mtj_bench state=1")
+        lines.append(f"Nmp{context} mp{context} sl mtj_bench state={state_p}")
+        lines.append(f"Nmn{context} mn{context} sl mtj_bench state={state_n}")
 
     measures = []
     for name, statement in MEASURES.items():
@@ -200,7 +217,8 @@ def probe_deck(scale, header, netlist, top=None, pdk_root=None):
         measures.append(f"let ok_{name} = {name} lt {UNSET_BELOW}")
 
     return DECK.format(header=header, netlist=netlist, top=top, stdcells=stdcells,
-                       scale=scale, others="\n".join(others), measures="\n".join(measures),
+                       scale=scale, others="\n".join(lines), start_q=start_q, start_qb=1 - start_q,
+                       measures="\n".join(measures),
                        names=" ".join(MEASURES), flags=" ".join(f"ok_{name}" for name in MEASURES))
 
 
@@ -297,17 +315,20 @@ def read_outcome(values):
 # ---------------------------------------------------------------------------
 
 class Prober:
-    def __init__(self, folder, header, netlist, top=None, simulator=("ngspice", "-b")):
+    def __init__(self, folder, header, netlist, top=None, simulator=("ngspice", "-b"),
+                 others="mixed", start_q=0):
         self.folder = Path(folder)
         self.header, self.netlist, self.top = header, netlist, top or TOP
         self.simulator = simulator
+        self.others, self.start_q = others, start_q
         self.seconds = []
 
     def __call__(self, d):
         probe = self.folder / f"probe_{len(self.seconds):02d}"
         probe.mkdir(parents=True, exist_ok=True)
         deck = probe / "deck.sp"
-        deck.write_text(probe_deck(1.0 + d, self.header, self.netlist, self.top))
+        deck.write_text(probe_deck(1.0 + d, self.header, self.netlist, self.top,
+                                  others=self.others, start_q=self.start_q))
 
         start = time.monotonic()
         values = parse_log(run_deck(deck, self.simulator))
@@ -319,6 +340,34 @@ class Prober:
         return read
 
 
+# ---------------------------------------------------------------------------
+# Both first states of the latch
+# ---------------------------------------------------------------------------
+
+# The nominal offset at tt moves by about 0.6% of R_P between a latch that
+# starts at Q = 0 and one at Q = 1, so each sample is measured from both and
+# the offset farther from zero is kept. The second search starts in a
+# bracket around the first result and widens to the full range if the
+# bracket does not hold a resolved 0 and a resolved 1.
+BRACKET = 0.05
+
+
+def worse(first, second):
+    """The Offset of the two whose offset lies farther from zero."""
+    return second if abs(second.offset_pct) > abs(first.offset_pct) else first
+
+
+def measure_both(make_prober, resolution=RESOLUTION):
+    found = {0: measure(make_prober(0), resolution=resolution)}
+    middle = (found[0].d0 + found[0].d1) / 2.0
+    low, high = max(LOW_END, middle - BRACKET), min(HIGH_END, middle + BRACKET)
+    try:
+        found[1] = measure(make_prober(1), low, high, resolution)
+    except OffsetError:
+        found[1] = measure(make_prober(1), resolution=resolution)
+    return found
+
+
 def main():
     settings = {}
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
@@ -327,15 +376,38 @@ def main():
             return 2
         settings[name] = os.environ[name]
 
-    prober = Prober(Path(settings["SIGNOFF_DIR"]) / "offset", settings["SIGNOFF_HEADER"],
-                    settings["SIGNOFF_NETLIST"])
+    # Other contexts and the latch's first state, for the recorded runs
+    # that look for a dependence of the offset on them
+    others = os.environ.get("HARROW_OFFSET_OTHERS", "mixed")
+    start_q = os.environ.get("HARROW_OFFSET_START_Q", "both")
+    if start_q not in ("0", "1", "both"):
+        print(f"offset: HARROW_OFFSET_START_Q is {start_q!r}, not 0, 1 or both", file=sys.stderr)
+        return 2
+
+    probers = []
+
+    def make_prober(state):
+        folder = Path(settings["SIGNOFF_DIR"]) / f"offset_{len(probers)}_q{state}"
+        probers.append(Prober(folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"],
+                              others=others, start_q=state))
+        return probers[-1]
+
     try:
-        found = measure(prober)
+        if start_q == "both":
+            both = measure_both(make_prober)
+            found = worse(both[0], both[1])
+        else:
+            found = measure(make_prober(int(start_q)))
     except OffsetError as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
 
-    print(f"offset: {found.probes} probes, {sum(prober.seconds):.1f} s", file=sys.stderr)
+    probes = sum(len(prober.seconds) for prober in probers)
+    seconds = sum(sum(prober.seconds) for prober in probers)
+    print(f"offset: {probes} probes, {seconds:.1f} s", file=sys.stderr)
+    if start_q == "both":
+        print(f"offset_q0_pct = {both[0].offset_pct:.4f}")
+        print(f"offset_q1_pct = {both[1].offset_pct:.4f}")
     print(f"offset_pct = {found.offset_pct:.4f}")
     print(f"unresolved_pct = {found.unresolved_pct:.4f}")
     print(f"d0_pct = {100 * found.d0:.4f}")

@@ -17,10 +17,11 @@ xlat VDD VSS outp outn Q QB out_latch
 * ---------------------------------------------------------------------------
 * Estimated wire loads
 * ---------------------------------------------------------------------------
-* Bit lines span the sixteen transmission gates and run to the REDSA side
-* by side; SL collects all sixteen junction bottoms.
-xwblp blp VSS cparasitic c=8f
-xwbln bln VSS cparasitic c=8f
+* The bit lines inside ctx_select and redsa come with their layouts; these
+* are the short runs between the two cells. SL collects all sixteen
+* junction bottoms outside the IP.
+xwblp blp VSS cparasitic c=2f
+xwbln bln VSS cparasitic c=2f
 xwsl  SL  VSS cparasitic c=10f
 xwsen sen VSS cparasitic c=5f
 xwop  outp VSS cparasitic c=1f

@@ -1,27 +1,42 @@
 * ---------------------------------------------------------------------------
-* out_latch.spice  NAND SR latch holding the read result
+* out_latch.spice  static latch holding the read result
 * ---------------------------------------------------------------------------
 
 .subckt out_latch VDD VSS OUTP OUTN Q QB
 
-* OUTP low sets Q; both inputs high (precharge) hold. The NMOS stacks keep
-* the input threshold near VDD/2, well under the dip of the losing REDSA
-* output (about 0.2 V at the slow corner).
+* OUTP low sets Q and OUTN low clears it; both high (precharge) hold. Each
+* REDSA output sees one inverter gate and one PMOS gate, the same on both
+* sides whatever the latch holds. On the gates of a NAND latch the side
+* whose stack conducted carried about 2 fF more, and each read leant
+* towards the last result by about 1.5% of R_P.
 
 * ---------------------------------------------------------------------------
-* Q = not (OUTP and QB)
+* Input inverters
 * ---------------------------------------------------------------------------
-XPQ0 Q    OUTP VDD VDD sg13_lv_pmos w=1.5u  l=0.13u ng=1 ad=0.51p  as=0.51p  pd=3.68u ps=3.68u
-XPQ1 Q    QB   VDD VDD sg13_lv_pmos w=1.5u  l=0.13u ng=1 ad=0.51p  as=0.51p  pd=3.68u ps=3.68u
-XNQ0 Q    OUTP nq  VSS sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
-XNQ1 nq   QB   VSS VSS sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
+* The NMOS keeps the threshold under half of VDD, below the dip of the
+* losing output. The PMOS sets how fast Q falls after OUTN.
+XPS  set_in   OUTP VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XNS  set_in   OUTP VSS VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
+XPR  reset_in OUTN VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XNR  reset_in OUTN VSS VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
 
 * ---------------------------------------------------------------------------
-* QB = not (OUTN and Q)
+* Set and reset drivers
 * ---------------------------------------------------------------------------
-XPB0 QB   OUTN VDD VDD sg13_lv_pmos w=1.5u  l=0.13u ng=1 ad=0.51p  as=0.51p  pd=3.68u ps=3.68u
-XPB1 QB   Q    VDD VDD sg13_lv_pmos w=1.5u  l=0.13u ng=1 ad=0.51p  as=0.51p  pd=3.68u ps=3.68u
-XNB0 QB   OUTN nb  VSS sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
-XNB1 nb   Q    VSS VSS sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
+* A low output pulls its own side up directly and the other side down
+* through its inverter, so Q rises one gate after OUTP falls.
+XPQ  Q        OUTP     VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p  as=0.51p  pd=3.68u ps=3.68u
+XNQ  Q        reset_in VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p  as=0.51p  pd=3.68u ps=3.68u
+XPB  QB       OUTN     VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p  as=0.51p  pd=3.68u ps=3.68u
+XNB  QB       set_in   VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p  as=0.51p  pd=3.68u ps=3.68u
+
+* ---------------------------------------------------------------------------
+* Keeper
+* ---------------------------------------------------------------------------
+* long channels so that every driver overpowers it at every corner
+XPKQ Q        QB       VDD VDD sg13_lv_pmos w=0.15u l=0.5u  ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XNKQ Q        QB       VSS VSS sg13_lv_nmos w=0.15u l=0.5u  ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPKB QB       Q        VDD VDD sg13_lv_pmos w=0.15u l=0.5u  ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XNKB QB       Q        VSS VSS sg13_lv_nmos w=0.15u l=0.5u  ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 .ends out_latch

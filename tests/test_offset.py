@@ -51,6 +51,41 @@ def test_known_trip_and_band(trip, width):
     assert found.d1 - offset.RESOLUTION <= trip + width / 2 < found.d1
 
 
+# ---------------------------------------------------------------------------
+# Both first states of the latch
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("trip_q0, trip_q1, kept", [
+    (-0.005, 0.001, -0.005), (0.001, -0.005, -0.005),
+    (0.02, -0.01, 0.02), (-0.01, 0.02, 0.02)])
+def test_worse_of_both_states(trip_q0, trip_q1, kept):
+    trips = {0: trip_q0, 1: trip_q1}
+    both = offset.measure_both(lambda state: band(trips[state], 0.002))
+    assert both[0].offset_pct == pytest.approx(100 * trip_q0, abs=0.25)
+    assert both[1].offset_pct == pytest.approx(100 * trip_q1, abs=0.25)
+    assert offset.worse(both[0], both[1]).offset_pct == pytest.approx(100 * kept, abs=0.25)
+    assert offset.worse(both[1], both[0]).offset_pct == pytest.approx(100 * kept, abs=0.25)
+
+
+def test_second_state_outside_bracket():
+    trips = {0: -0.2, 1: 0.2}
+    both = offset.measure_both(lambda state: band(trips[state], 0.0))
+    assert both[1].offset_pct == pytest.approx(20, abs=0.25)
+
+
+def test_second_state_uses_bracket():
+    calls = {0: 0, 1: 0}
+
+    def make(state):
+        def read(d):
+            calls[state] += 1
+            return band(0.01, 0.0)(d)
+        return read
+
+    offset.measure_both(make)
+    assert calls[1] < calls[0]
+
+
 @pytest.mark.parametrize("low_edge, high_edge", [(-0.04, 0.01), (-0.01, 0.04)])
 def test_unequal_edges(low_edge, high_edge):
     found = offset.measure(comparator(low_edge, high_edge))
@@ -172,6 +207,29 @@ def test_deck_holds_product_loads():
     assert "sg13g2_dfrbp_1" in deck
     assert f'.include "{offset.TOP}"' in deck
     assert deck.count(" mtj_bench state=") == 16
+
+
+@pytest.mark.parametrize("others, state_p, state_n", [
+    ("mixed", 0, 1), ("swapped", 1, 0), ("parallel", 0, 0), ("antiparallel", 1, 1)])
+def test_other_contexts(others, state_p, state_n):
+    deck = offset.probe_deck(1.0, "h.spice", "n.spice", pdk_root="/kit", others=others)
+    for context in range(1, 8):
+        assert f"Nmp{context} mp{context} sl mtj_bench state={state_p}\n" in deck
+        assert f"Nmn{context} mn{context} sl mtj_bench state={state_n}\n" in deck
+    assert "Nmp0 mp0 sl mtj_bench state=0 scale=1.000000000" in deck
+    assert "Nmn0 mn0 sl mtj_bench state=0\n" in deck
+
+
+@pytest.mark.parametrize("start_q, q, qb", [(0, "{0*vdd}", "{1*vdd}"), (1, "{1*vdd}", "{0*vdd}")])
+def test_latch_start(start_q, q, qb):
+    deck = offset.probe_deck(1.0, "h.spice", "n.spice", pdk_root="/kit", start_q=start_q)
+    assert f"v(q)={q} v(qb)={qb}" in deck
+
+
+@pytest.mark.parametrize("others, start_q", [("checkerboard", 0), ("mixed", 2), ("mixed", "1")])
+def test_bad_conditions_fail(others, start_q):
+    with pytest.raises(offset.OffsetError):
+        offset.probe_deck(1.0, "h.spice", "n.spice", pdk_root="/kit", others=others, start_q=start_q)
 
 
 def test_deck_needs_kit(monkeypatch):

@@ -29,7 +29,46 @@ every wake-up. All analog blocks are sg13_lv transistors at 1.0 to 1.32 V and
 A stored 1 has the BLP junction antiparallel. It pulls OUTP low during
 evaluation and sets Q.
 
-## 2 Results
+## 2 Read operation
+
+The bit lines, SL and every junction top sit at 0 V between reads. SL is
+returned to VSS by NM6, whose gate is tied to VDD, and each REDSA clamp (gate
+at VDD) reaches its bit line through a read switch. While SEN is low the
+read switches are open, the A nodes, C nodes and outputs of the REDSA are
+precharged to VDD, and no current flows.
+
+A read runs in three steps, all inside the REDSA.
+
+1. SEN rises and the net read follows it through a transmission gate. The
+   read switches close, and the bit lines charge from VDD through the
+   A-node precharge devices and the clamps until the clamp current equals
+   the junction current (about 0.45 V at tt, 0.19 V at ss, -40 C, 1.0 V).
+2. Two slow inverters after read, hold releases the A nodes, which
+   discharge at the two junction currents. The inverters, the crossed
+   evaluation devices, the feedback pair PM4/PM5 and the latch resolve the
+   difference as in "A Reliability-Enhanced Differential Sensing Amplifier
+   for Hybrid CMOS/MTJ Logic Circuits" (Sections 2 and 3).
+3. When one output falls, done (a NAND of the outputs with weak pull-ups)
+   pulls read low, which opens the bit-line path, and two inverters later
+   hold lets the A nodes recharge. The C node under the low output is pulled
+   to VSS, so the latch holds its low output statically until SEN falls.
+
+Nothing after the decision discharges the lines or leaves an inverter in
+its switching region, so a long SEN pulse costs only leakage. The pulse is
+set by the starved chain of sen_timer and must last three times the
+resolve time from a 1% junction difference (row sen_resolve_margin). The
+output latch sees each REDSA output on one inverter and one PMOS gate,
+whatever it holds, and Q rises one gate after OUTP falls.
+
+This operation replaced a first cut in which the clamps charged the bit
+lines, SL and the fourteen unselected junction tops to about 0.94 V between
+reads, which cost about 150 fJ a read, and in which the floating C nodes
+and the NAND output latch made each read lean on the one before
+(doc/failures.rst, 1.2 and 1.5 to 1.7). The change was read by two
+reviewers who had only the specification and its description; their cases
+are in doc/design_review.rst, Section 2.
+
+## 3 Results
 
 The figures below come from one run of `.ci/run` on a clean clone of main
 with an empty HOME (`signoff run signoff/harrow_sense.toml`, 15 minutes on
@@ -67,33 +106,45 @@ paths together, was 0.08 to 0.10 uA at tt, slow and fs, 0.34 uA at sf and
 0.92 uA at the fast corner. The planted fault (evaluation devices wired
 uncrossed) failed tmr50_reads as it must.
 
-## 3 Set-up and use
+## 4 Set-up and use
 
-The project needs ngspice 45 with OSDI, OpenVAF, Icarus Verilog, the IHP
-SG13G2 kit under `$PDK_ROOT`, Python 3.11 with pytest, and the sign-off
-command `signoff`, which judges every row of the specification. Only a run
-whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-all that failed stands in `signoff/pending`.
+The project needs ngspice 45 with OSDI, OpenVAF, Icarus Verilog, KLayout,
+Magic and netgen (which signoff calls), the IHP SG13G2 kit under
+`$PDK_ROOT`, Python 3.11 with a virtual environment under `build/venv`
+(pytest, gdstk, klayout, numpy, matplotlib, installed by `.ci/run`), and the
+sign-off command `signoff`, which judges every row of the specification.
+Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that all that failed stands in `signoff/pending`.
 
 The main job reads the whole path at typical, printing the restored bits
 and the read delay:
 
     make read
 
-The tests build everything from source, run the Python tests and run
-`signoff run` on every configuration in `signoff/`:
+The tests build everything from source, draw the core (`make layout`), run
+the Python tests and run `signoff run` on every configuration in
+`signoff/`:
 
     make test
 
-## 4 Source tree
+The recorded runs outside CI are make targets: `energy-split`,
+`offset-conditions`, `offset-200`, `tmr50-mismatch`, `crossings` and
+`no-feedback`. Their results, failures included, are in
+doc/recorded_runs.rst.
+
+## 5 Source tree
+
+The folders are listed in the table below.
 
 | Folder | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit per block, and the harrow_sense level with wire loads |
+| layout/ | the drawing script of redsa and ctx_select, and their pictures |
 | models/ | the MTJ bench model in Verilog-A |
 | rtl/ | the restore sequencer |
 | benches/ | ngspice decks of the signoff benches |
-| harrow_sense/ | Python: sizing tables, offset measurement |
+| harrow_sense/ | Python: sizing tables, offset measurement, own layout rule checks |
 | tests/ | Python tests, planted faults (tests/faults), own inputs (tests/cases) |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
+| signoff/ | the configurations, the locked limits and the pending list |
+| recorded/ | configurations and a variant patch for the recorded runs |
+| doc/ | design review, design failures, recorded runs, layout pictures |
