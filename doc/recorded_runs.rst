@@ -8,7 +8,8 @@ harrow-sense recorded runs
 These runs are too long for CI or answer a question that no row asks. Each
 is a make target. Unless a section says otherwise, they simulate the
 schematic with the estimated wire loads of ip/harrow_sense.spice, at the
-netlists of the commit that adds this page.
+netlists of the commit that adds this page, and the extracted figures of
+the rows are those of the CI run named in the README.
 
 2 Nominal offset against the other contexts and the latch state
 ===============================================================
@@ -75,3 +76,99 @@ the output latch and the SEN timer (the values differ from the final ones
 by the PMOS of the latch inputs and 0.2 um of starving length), which does
 not enter the offset of the REDSA. The pair is kept because the REDSA
 topology is the specification's.
+
+4 Read energy by block and phase
+================================
+
+``make energy-split`` runs benches/energy_split.sp at tt, with each leaf on
+a supply of its own and redsa and ctx_select from their extracted layouts,
+over the same 40 ns as the energy bench (select change and one read). The
+split is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block or phase
+     - Energy (fJ)
+   * - redsa
+     - 355.8
+   * - sen_timer
+     - 113.3
+   * - ctx_select
+     - 22.7
+   * - out_latch
+     - 15.9
+   * - total
+     - 507.8
+   * - select change and precharge, up to SEN
+     - 45.2
+   * - decision, SEN to Q 50%
+     - 189.2
+   * - end of read, Q 50% to SEN fall
+     - 168.4
+   * - recharge after SEN fall
+     - 105.0
+
+The same deck on the schematic, in the scratch runs of doc/failures.rst,
+1.2, gave about 170 fJ in the REDSA and 90 fJ in the timer. The difference
+is the wiring of the drawn REDSA (doc/failures.rst, 1.12), which the
+timer also sees on SEN.
+
+5 Crossings
+===========
+
+``make crossings`` runs the shortest benches of the read path at the
+crossings that the locked corners leave out (recorded/crossings.toml, on
+the schematic). Every block is in these benches: the REDSA and the select
+in all four, the timer through the SEN width, the latch through Q. The
+results are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - SEN width over resolve time (at least 3)
+     - TMR 50% errors
+     - Read delay (ns)
+     - Standby (uA)
+   * - ss, -40 C, 1.32 V, passives wcs
+     - 6.48
+     - 0
+     - 0.402
+     - 0.0004
+   * - ff, 125 C, 1.0 V, passives bcs
+     - 7.74
+     - 0
+     - 0.485
+     - 0.326
+   * - tt transistors, passives wcs
+     - 7.47
+     - 0
+     - 0.419
+     - 0.002
+   * - tt transistors, passives bcs
+     - 7.51
+     - 0
+     - 0.419
+     - 0.002
+
+No block stopped working at a crossing. The standby run at ss, -40 C,
+1.32 V ended with BLP floating at 0.53 V: with no context selected the bit
+lines are held by nothing but leakage, so a first read after a long standby
+can start from a charged bit line. The restore bench starts the lines at
+0 V and does not cover that case.
+
+6 Runs not made
+===============
+
+The runs below are make targets that were not run to completion for the
+netlists of this commit, and stand in signoff/pending.
+
+- ``make offset-200``: 200 mismatch samples at the slow corner. With both
+  first states of the latch a sample takes about 100 s of CPU, so the run
+  takes about 5.5 CPU hours. A start was stopped after 15 samples when the
+  offset bench changed to measure both states.
+- ``make tmr50-mismatch``: TMR 50% with the worst variations and 40
+  mismatch samples at the fast and sf corners. It was stopped after 14
+  samples at the fast corner, to free the machine for the extracted runs;
+  no result is taken from it.

@@ -15,8 +15,8 @@ every wake-up. All analog blocks are sg13_lv transistors at 1.0 to 1.32 V and
   MTJ pair i (bench)        harrow_sense (VDD, VSS)
   MP_i --[R]--+     +-------------+ BLP  +-----------+ OUTP +-----------+
   MN_i --[R']-+     | ctx_select  |----->|   redsa   |----->| out_latch |--> Q --> capture flop
-              |     | 16 TGs      |----->| clamps,   |----->| NAND SR   |        (sg13g2_dfrbp_1)
-  MP0..7, MN0..7 -->|             | BLN  | 19 T core |      +-----------+
+              |     | 16 TGs      |----->| clamps,   |----->| set/reset |        (sg13g2_dfrbp_1)
+  MP0..7, MN0..7 -->|             | BLN  | read ctrl |      +-----------+
               |     +------^------+      +--^-----^--+
   bottoms ----+-- SL ------|----------------|-----+
                            | SEL0..7        | SEN
