@@ -24,7 +24,7 @@ XNM1 OUTN OUTP cn   VSS sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=
 * low, done pulls read down and, two inverters later, lets the A nodes
 * recharge. The bit-line path is always open before the precharge turns
 * on, and no inverter is left in its switching region after the decision.
-* weak pull-ups put the trip point of done well under the out_latch's
+* weak pull-ups make done slow, so a short dip of both outputs ends no read
 XPD0 done OUTP VDD  VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XPD1 done OUTN VDD  VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XND0 done OUTP nd   VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u

@@ -313,9 +313,27 @@ def test_command_prints_figures(tmp_path, spice, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert offset.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(printed) == {"offset_pct", "unresolved_pct", "d0_pct", "d1_pct"}
-    assert float(printed["offset_pct"]) == pytest.approx(7.0, abs=0.25)
+    assert set(printed) == {"offset_pct", "offset_q0_pct", "offset_q1_pct",
+                            "unresolved_pct", "d0_pct", "d1_pct"}
+    for name in ("offset_pct", "offset_q0_pct", "offset_q1_pct"):
+        assert float(printed[name]) == pytest.approx(7.0, abs=0.25)
     assert float(printed["unresolved_pct"]) == pytest.approx(2.0, abs=0.5)
+
+
+@pytest.mark.parametrize("start_q, status", [("1", 0), ("2", 2)])
+def test_command_with_one_latch_state(tmp_path, spice, monkeypatch, capsys, start_q, status):
+    monkeypatch.setattr(offset, "TOP", STANDIN)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(standin(tmp_path, -0.02, 0.01)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("HARROW_OFFSET_START_Q", start_q)
+    assert offset.main() == status
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    if status:
+        assert printed == {}
+    else:
+        assert set(printed) == {"offset_pct", "unresolved_pct", "d0_pct", "d1_pct"}
+        assert float(printed["offset_pct"]) == pytest.approx(-2.0, abs=0.25)
 
 
 def test_command_fails_out_of_range(tmp_path, spice, monkeypatch, capsys):
