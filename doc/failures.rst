@@ -272,7 +272,7 @@ that corner fell from 3.3 to 2.4 (``signoff sim signoff/harrow_sense.toml
 energy delay resolve tmr50 standby``). The energy split of
 ``make energy-split`` puts 356 fJ in the extracted redsa against about
 170 fJ on its schematic. The drawing routes every REDSA net on Metal2
-tracks that span the cell (22.6 um by 17.0 um, 385 um2), with VDD shields
+tracks that span the cell (21.1 um by 17.0 um, 359 um2), with VDD shields
 beside them and the read control in rows of its own above the core, so the
 latch outputs carry about 13 fF of wiring each, the C nodes 10 fF, the
 inverter outputs 7.7 fF and the A nodes 4.8 fF, several times their device

@@ -71,40 +71,49 @@ are in doc/design_review.rst, Section 2.
 ## 3 Results
 
 The figures below come from one run of `.ci/run` on a clean clone of main
-with an empty HOME (`signoff run signoff/harrow_sense.toml`, 15 minutes on
-8 cores), at the commit before this table. Every figure is from the
-schematic with estimated wire loads, since no block is drawn yet. Rows that
-the specification asks for extracted are therefore not signed off, and the
-drawn core stands in `signoff/pending`.
+with an empty HOME, at the commit before this table (`signoff run` of both
+configurations, 28 minutes on 8 cores, SIGNOFF OPEN for harrow_sense and
+SIGNOFF PASS for harrow_sense_core). In that run redsa and ctx_select are
+simulated from their extracted layouts (capacitance only) and sen_timer and
+out_latch from their schematics with estimated wire loads. signoff labels
+such a mixed run "on the schematic", because two leaves have no layout.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| restore_typical: eight contexts, TMR 100%, 0x55 and 0xAA | 0 bits | 0 | tt | met, schematic |
-| restore_corners: the same at every corner | 0 bits | 0 | tt, slow, fast, sf, fs | met, schematic |
-| restore_codes (own row): 0x33 and 0x0F | 0 bits | 0 | tt | met, schematic |
-| read_delay: SEN to Q 50%, flip-flop load | 1 ns | 0.888 ns | slow, -40 C, 1.0 V (worst of 20) | met on the schematic, extraction pending |
-| read_delay_stretch | 0.5 ns | 0.888 ns | slow, -40 C, 1.0 V | missed (stretch) |
-| offset_sigma: 40 samples | 8% of R_P | 6.61% | slow | met on the schematic, extraction pending |
+| restore_typical: eight contexts, TMR 100%, 0x55 and 0xAA | 0 bits | 0 | tt | met |
+| restore_corners: the same at every corner | 0 bits | 0 | tt, slow, fast, sf, fs | met |
+| restore_codes (own row): 0x33 and 0x0F | 0 bits | 0 | tt | met |
+| read_delay: SEN to Q 50%, flip-flop load | 1 ns | 1.307 ns | slow, -40 C, 1.0 V (worst of 20) | missed, pending |
+| read_delay_stretch | 0.5 ns | 1.307 ns | slow, -40 C, 1.0 V | missed (stretch) |
+| offset_sigma: 40 samples, worse of both latch states | 8% of R_P | 6.61% | slow | met |
 | offset_sigma_stretch | 5% of R_P | 6.61% | slow | missed (stretch) |
-| tmr50_reads: TMR 50%, worst variations | 0 reads | 0 | tt, slow, fast, sf, fs | met, schematic |
-| read_energy | 300 fJ | 474 fJ | tt | missed, pending |
-| standby_current | 1 uA | 0.42 uA | fast | met, schematic |
+| tmr50_reads: TMR 50%, worst variations | 0 reads | 0 | tt, slow, fast, sf, fs | met |
+| read_energy | 300 fJ | 506 fJ | tt | missed, pending |
+| standby_current | 1 uA | 0.41 uA | fast | met |
+| sen_resolve_margin (own row): SEN width over resolve time from 1% | at least 3 | 2.41 | slow, -40 C, 1.0 V (worst of 20) | missed, pending |
 | model_delay | 15% | none | tt | model not built, pending |
 | logic_bench, logic_reset | 0 | none | | logic bench not built, pending |
 | flow_setup_slack, flow_hold_slack, flow_violations | | none | | flow not built, pending |
+| core_redsa_reads (own row, drawn core): REDSA alone, both data | 0 reads | 0 | tt, slow, fast | met, extracted |
+| core_ctx_path (own row, drawn core): worst selected path | 3980 Ohm | 2843 Ohm | slow (547 Ohm at fast) | met, extracted |
+| kit_rule_lu_b, kit_rule_wide_space (own rows, own script) | 0 | 0 | drawn GDS | met |
 
-The worst read delay of each corner, over both temperature ends and both
+DRC found no error and LVS matched for both drawn cells (redsa 359 um2,
+ctx_select 264 um2 in that run), and both planted faults (latch inputs
+swapped, one select gate left unconnected in the layout) were caught. The
+worst read delay of each corner, over both temperature ends and both
 supply ends, is given in the next table, from the same run.
 
 | Corner | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|
-| read delay (ns) | 0.720 | 0.888 | 0.581 | 0.705 | 0.737 |
+| read delay (ns) | 1.001 | 1.307 | 0.772 | 1.002 | 1.002 |
 
-The same run's restore bench read back 0x55 and 0xAA at every corner, and
-0x33 and 0x0F at typical. Its supply current after done, for both read
-paths together, was 0.08 to 0.10 uA at tt, slow and fs, 0.34 uA at sf and
-0.92 uA at the fast corner. The planted fault (evaluation devices wired
-uncrossed) failed tmr50_reads as it must.
+The same schematic netlists with estimated wire loads (scratch and
+`signoff sim --schematic` runs, doc/failures.rst) gave 0.88 ns, 308 fJ and
+a resolve margin of 3.3. The three missed rows come from the wiring of the
+drawn REDSA (doc/failures.rst, 1.12), which is the open work. The restore
+bench's supply current after done, for both read paths together, was 0.86
+uA at the fast corner and at most 0.22 uA elsewhere.
 
 ## 4 Set-up and use
 
