@@ -158,17 +158,25 @@ lines are held by nothing but leakage, so a first read after a long standby
 can start from a charged bit line. The restore bench starts the lines at
 0 V and does not cover that case.
 
-6 Runs not made
+6 TMR 50% with mismatch
+=======================
+
+``make tmr50-mismatch`` runs the TMR 50% bench with the worst junction
+variations and 40 mismatch samples at the fast and sf corners, where the
+junction bias leaves the least signal, on the schematic. All 164 reads of
+each corner (the nominal run and 40 samples, four reads each) were correct
+and resolved. The smallest split of OUTP and OUTN when SEN fell was the
+full supply (1.32 V at fast, 1.0 V at sf), because the read ends only once
+one output is low and the latch then holds it at VSS. The run gives no
+read-error estimate beyond "none in 160 samples of reads" at each corner.
+
+7 Runs not made
 ===============
 
-The runs below are make targets that were not run to completion for the
-netlists of this commit, and stand in signoff/pending.
+The run below is a make target that was not run to completion for the
+netlists of this commit, and stands in signoff/pending.
 
 - ``make offset-200``: 200 mismatch samples at the slow corner. With both
   first states of the latch a sample takes about 100 s of CPU, so the run
   takes about 5.5 CPU hours. A start was stopped after 15 samples when the
   offset bench changed to measure both states.
-- ``make tmr50-mismatch``: TMR 50% with the worst variations and 40
-  mismatch samples at the fast and sf corners. It was stopped after 14
-  samples at the fast corner, to free the machine for the extracted runs;
-  no result is taken from it.
