@@ -168,7 +168,7 @@ each corner (the nominal run and 40 samples, four reads each) were correct
 and resolved. The smallest split of OUTP and OUTN when SEN fell was the
 full supply (1.32 V at fast, 1.0 V at sf), because the read ends only once
 one output is low and the latch then holds it at VSS. The run gives no
-read-error estimate beyond "none in 160 samples of reads" at each corner.
+read-error estimate beyond no error in 164 reads at each corner.
 
 7 Runs not made
 ===============
