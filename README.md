@@ -42,7 +42,8 @@ A read runs in three steps, all inside the REDSA.
 1. SEN rises and the net read follows it through a transmission gate. The
    read switches close, and the bit lines charge from VDD through the
    A-node precharge devices and the clamps until the clamp current equals
-   the junction current (about 0.45 V at tt, 0.19 V at ss, -40 C, 1.0 V).
+   the junction current (about 0.4 V at tt and 0.2 V at ss, -40 C, 1.0 V,
+   the peak junction bias that the delay bench printed on the schematic).
 2. Two slow inverters after read, hold releases the A nodes, which
    discharge at the two junction currents. The inverters, the crossed
    evaluation devices, the feedback pair PM4/PM5 and the latch resolve the
