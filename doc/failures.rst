@@ -84,14 +84,16 @@ built from the same netlists.
    * - 5
      - read ended on done (NAND of the outputs): the bit-line path opens and
        the A nodes recharge as soon as one output is low; timer with three
-       stages of 2.7 um starving devices instead of five of 1.3 um, for the
+       stages of 2.9 um starving devices instead of five of 1.3 um, for the
        resolve-time row
      - 272 fJ with a second, series stop switch; 292 fJ with one switch
        gated through a transmission gate (kept, see 1.7); 288 fJ with the
        output latch of 1.6 (kept). The energy bench in CI gives the figure
        of the README.
 
-The SEN timer remains the largest single item at about 90 fJ against its
+On the drawn core the energy bench gave 506 fJ, and 500 fJ after the
+changes of 1.13 and 1.14, which cut the wiring of read and done but widened
+the latch, evaluation and inverter devices. The SEN timer remains the largest single item at about 90 fJ against its
 40 fJ share, because the starving channels that set the pulse width carry
 about 12 fF a stage. Shorter starving devices shorten the pulse below three
 times the resolve time at ss, -40 C and 1.0 V.
@@ -210,7 +212,7 @@ pulls low, and hold is read delayed by two inverters.
 The first resolve bench gave a ratio of 2.1 between the SEN width and the
 resolve time from a 1% junction difference at ss, -40 C, 1.0 V (SEN
 3.2 ns, resolve 1.5 ns), and 3.15 at fs, -40 C, 1.0 V. The starved chain is
-slowest when hot and the REDSA when cold. Three stages with 2.7 um starving
+slowest when hot and the REDSA when cold. Three stages with 2.9 um starving
 devices replace the five of 1.3 um; a single stage of 6 um and stages with
 one starving device each gave shorter pulses for more charge and were not
 kept.
@@ -277,6 +279,75 @@ beside them and the read control in rows of its own above the core, so the
 latch outputs carry about 13 fF of wiring each, the C nodes 10 fF, the
 inverter outputs 7.7 fF and the A nodes 4.8 fF, several times their device
 capacitance. The schematic met all three rows with their wire loads
-estimated at the level above, which left the cell's own wiring out. The fix
-is a compact drawing with short local wiring; it is not made yet, and the
-three rows stand in signoff/pending with these figures.
+estimated at the level above, which left the cell's own wiring out. The
+read delay was recovered as described in 1.13 and the resolve margin in
+1.14. A compact drawing with short local wiring is not made, and the read
+energy stays in signoff/pending.
+
+1.13 Extracted read delay over the limit
+----------------------------------------
+
+The read delay of 1.31 ns at ss, -40 C, 1.0 V on the extracted core (1.12)
+was split by stage in a copy of the delay deck with extra measurements:
+read rose 0.11 ns after SEN, hold 0.52 ns after read, the faster inverter
+output 0.18 ns after hold, the losing output 0.22 ns later and Q 0.17 ns
+after that. Removing the extracted capacitance of single nets from the
+copy showed where the wiring cost most: read and done together 0.24 ns,
+hold and readb 0.17 ns, and 0.08 to 0.11 ns for each pair of the latch
+outputs, C nodes, B nodes and A nodes. read ran beside done on neighbouring
+Metal2 tracks and Metal3 trunks, 7.2 fF between them, and lifted the low
+done node to about a third of VDD as it rose, which turned on the read
+pull-down and slowed the transmission gate. The attempts are listed in the
+table below, each with the delay of that copy of the deck on the
+extracted redsa.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Read delay at ss, -40 C, 1.0 V
+   * - 1
+     - read and done share the Metal2 track next to the NMOS row in
+       separate pieces, done comes down at the row ends beside its gates
+       and read beside the axis, and a track of other nets lies between
+       them in the read control channel
+     - 1.21 ns (done 19 to 9 fF, read 12 to 9 fF)
+   * - 2
+     - transmission gate from SEN to read 2 um, hold inverters at
+       L = 0.2 um with the read-side NMOS at 0.3 um and the hold PMOS at
+       0.6 um; the offset sigma at the slow corner rose from 6.61% to
+       6.96% over 40 samples
+     - 1.06 ns
+   * - 3
+     - latch and evaluation NMOS 3 um, inverter PMOS 4 um, both devices of
+       the output latch's input inverters doubled
+     - 0.976 ns, 0.981 ns worst of all corners and ends in the full run
+       of ``signoff run signoff/harrow_sense.toml``
+
+Three variants were not kept. Widening only the PMOS of the output latch's
+input inverters gained 33 ps but raised their threshold towards the dip of
+the losing output from a 1% input. The 2 um transmission gate drawn as two
+fingers shorted busy to SEN in the layout script's control row, so it is
+one finger and the control rows are 2 um taller. A 0.6 um Metal2 pitch
+between the core rows cut the latch outputs by only 1.2 fF, made OUTP and
+OUTN differ by 0.5 fF and added 44 um2. An earlier release of hold
+(L = 0.13 um) no longer shortened the read once hold came 0.35 ns after
+read. The cell is now 24.2 um by 18.6 um.
+
+1.14 SEN shorter than three resolve times on the extracted core
+---------------------------------------------------------------
+
+With the sizes of 1.13 the ratio of SEN width to resolve time from a 1%
+junction difference fell to 2.37 at ss, -40 C, 1.0 V (SEN 5.85 ns, the
+slower of the two reads 2.44 ns), against 3.78 on the schematic at the
+same corner. Both reads lean the same way there: 1.99 ns with the
+difference on one side and 2.44 ns on the other. Removing the wiring of
+single net pairs in a copy of the resolve deck changed the lean as much as
+the speed, and with all signal-net wiring removed the slower read took
+3.3 ns, so a smaller wiring load alone does not fix it. The starving
+devices of the timer are fastest when cold, where the REDSA is slowest.
+The starving PMOS of the second stage, which sets most of the pulse, is
+now 4.5 um long instead of 2.9 um, which lengthens SEN at that corner to
+about 8.6 ns for one device's channel charge. The ratio there is now 3.48.
+

@@ -9,7 +9,11 @@
 * every gate. Transmission gates: 2 um NMOS sets the series offset share
 * (about 4% of R_P at the slow corner). The bit lines stay under about
 * 0.5 V in a read, where the PMOS hardly conducts, so it is 0.5 um to keep
-* junction charge off the bit lines and the junction tops.
+* junction charge off the bit lines and the junction tops. When the REDSA
+* releases its A nodes in the delay bench at ss, -40 C, 1.0 V, the selected
+* NMOS drop 47 and 56 mV, 1.6 kOhm at 30 uA and 1.3 kOhm at 44 uA, and the
+* PMOS carry nothing. At ff, 125 C, 1.32 V the bit lines reach 0.57 V and
+* each PMOS carries about 2 uA beside 82 and 106 uA in the NMOS.
 
 * ---------------------------------------------------------------------------
 * Context 0

@@ -9,9 +9,12 @@
 * ---------------------------------------------------------------------------
 XPM0 OUTP OUTN VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
 XPM1 OUTN OUTP VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
-* NMOS at 2 um: their threshold mismatch sets part of the core offset
-XNM0 OUTP OUTN cp   VSS sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
-XNM1 OUTN OUTP cn   VSS sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
+* NMOS threshold mismatch sets part of the core offset. At 2 um, as OUTP
+* passed half of VDD in the delay bench at ss, -40 C, 1.0 V, NM0 ran at
+* 28 uA/um (gm/ID 9.6 /V, Vov 205 mV in the ss table). 3 um took 15 ps
+* off the extracted read there.
+XNM0 OUTP OUTN cp   VSS sg13_lv_nmos w=3u   l=0.13u ng=2 ad=0.57p  as=1.02p  pd=3.76u ps=7.36u
+XNM1 OUTN OUTP cn   VSS sg13_lv_nmos w=3u   l=0.13u ng=2 ad=0.57p  as=1.02p  pd=3.76u ps=7.36u
 
 * ---------------------------------------------------------------------------
 * Read control
@@ -24,30 +27,40 @@ XNM1 OUTN OUTP cn   VSS sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=
 * low, done pulls read down and, two inverters later, lets the A nodes
 * recharge. The bit-line path is always open before the precharge turns
 * on, and no inverter is left in its switching region after the decision.
-* weak pull-ups make done slow, so a short dip of both outputs ends no read
+* weak pull-ups make done slow, so a short dip of both outputs ends no read.
+* The gate from SEN to read is 2 um: at 1 um read rose 0.11 ns after SEN
+* on the extracted layout at ss, -40 C, 1.0 V, at 2 um 0.08 ns.
 XPD0 done OUTP VDD  VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XPD1 done OUTN VDD  VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XND0 done OUTP nd   VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
 XND1 nd   OUTN VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
 XPK0 busy done VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XNK0 busy done VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XNT0 read busy SEN  VSS sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
-XPT0 read done SEN  VDD sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
+XNT0 read busy SEN  VSS sg13_lv_nmos w=2u    l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
+XPT0 read done SEN  VDD sg13_lv_pmos w=2u    l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
 XNT1 read done VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
-* L = 0.26 um: a later release let the bit lines settle and took the offset
-* sigma at the slow corner from about 7.8% to 6.6% of R_P over 20 samples
-XPL0 readb read VDD VDD sg13_lv_pmos w=0.3u  l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XNL0 readb read VSS VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XPL1 hold readb VDD VDD sg13_lv_pmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XNL1 hold readb VSS VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* A late release lets the bit lines settle. On the schematic, L = 0.26 um
+* took the offset sigma at the slow corner from about 7.8% to 6.6% of R_P
+* over 20 samples, but the extracted wiring of read and hold then delayed
+* the release to 0.52 ns after read at ss, -40 C, 1.0 V. At these sizes it
+* comes 0.35 ns after read there, and an earlier release no longer
+* shortened the read.
+XPL0 readb read VDD VDD sg13_lv_pmos w=0.3u  l=0.2u  ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XNL0 readb read VSS VSS sg13_lv_nmos w=0.3u  l=0.2u  ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPL1 hold readb VDD VDD sg13_lv_pmos w=0.6u l=0.2u  ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XNL1 hold readb VSS VSS sg13_lv_nmos w=0.15u l=0.2u  ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * ---------------------------------------------------------------------------
 * Precharge
 * ---------------------------------------------------------------------------
-* small on the outputs, which see only the latch
+* Small on the outputs, which see only the latch. The low output is back
+* at 90% of VDD 0.47 ns after SEN falls in the delay bench at ss, -40 C,
+* 1.0 V.
 XPM2 OUTP SEN  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
 XPM3 OUTN SEN  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
-* A nodes also feed the bit-line charge until hold rises
+* A nodes also feed the bit-line charge until hold rises. In the delay
+* bench at ss, -40 C, 1.0 V they carry up to 26 and 33 uA there with 0.10
+* and 0.13 V across them.
 XPM6 ap   hold VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
 XPM7 an   hold VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
 * C nodes to VDD: left alone, PM4 and PM5 latch the last read's state onto
@@ -59,34 +72,49 @@ XPM11 cn  SEN  VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=
 * Discharge branches
 * ---------------------------------------------------------------------------
 * Clamp gates sit at VDD. Long and wide: their threshold mismatch maps onto
-* the junction current.
+* the junction current. While the bit lines charge in the delay bench at
+* ss, -40 C, 1.0 V they peak at 11 and 13 uA/um with 0.45 and 0.42 V
+* across them, where the L = 0.5 um ss table gives gm/ID 11 and 10 /V
+* and Vov 160 and 180 mV at VDS 0.5 V.
 XNM4 ap   VDD  kp   VSS sg13_lv_nmos w=4u   l=0.5u  ng=2 ad=0.76p  as=1.36p  pd=4.76u ps=9.36u
 XNM5 an   VDD  kn   VSS sg13_lv_nmos w=4u   l=0.5u  ng=2 ad=0.76p  as=1.36p  pd=4.76u ps=9.36u
 * Read switches: the bit lines, SL and every junction top stay at 0 V
 * between reads instead of creeping up to the clamp level, which
-* cost about 150 fJ a read. In deep triode they add little offset.
+* cost about 150 fJ a read. When hold releases the A nodes in the delay
+* bench at ss, -40 C, 1.0 V, each drops about 0.15 V, 4.4 kOhm at 34 uA
+* and 3.1 kOhm at 46 uA. That is close to R_P and short of deep triode, so
+* their resistance dilutes the other offset terms at that corner.
 XNM8 kp   read BLP  VSS sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
 XNM9 kn   read BLN  VSS sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
-* SL return, always on; carries both junction currents, about 0.4 mA at 1.32 V
+* SL return, always on. It carries both junction currents, at most 0.19 mA
+* in the delay bench at ff, 125 C, 1.32 V. At ss, -40 C, 1.0 V it drops
+* 9 mV at 73 uA, about 120 Ohm.
 XNM6 SL   VDD  VSS  VSS sg13_lv_nmos w=8u   l=0.13u ng=4 ad=1.52p  as=2.12p  pd=9.52u ps=14.1u
 
 * ---------------------------------------------------------------------------
 * Inverters Inv.0 and Inv.1
 * ---------------------------------------------------------------------------
 * Strong pull-ups put the trip point high, so the faster A node is read
-* early while the feedback still holds the slower one above it.
-XPI0 bp   ap   VDD  VDD sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
+* early while the feedback still holds the slower one above it. With 2 um
+* pull-ups the sizing tables at VDS = VDD/2 put the trip at 0.51 V at ss,
+* -40 C, 1.0 V, 0.65 V at tt and 0.75 V at ff. At ss VDD is below
+* Vtn + |Vtp|, both devices are in weak inversion at the trip and the
+* ratio gains little, so 4 um mainly drives the wired B nodes faster. It
+* took 50 ps off the extracted read at ss, -40 C, 1.0 V.
+XPI0 bp   ap   VDD  VDD sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p  as=1.36p  pd=4.76u ps=9.36u
 XNI0 bp   ap   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
-XPI1 bn   an   VDD  VDD sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
+XPI1 bn   an   VDD  VDD sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p  as=1.36p  pd=4.76u ps=9.36u
 XNI1 bn   an   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
 
 * ---------------------------------------------------------------------------
 * Evaluation
 * ---------------------------------------------------------------------------
 * Crossed: the faster side's inverter pulls the slower side's output low.
-* 2 um, as the latch NMOS, for the core offset at the slow corner.
-XNM2 cp   bn   VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
-XNM3 cn   bp   VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
+* At 2 um, as the faster inverter output passed half of VDD in the delay
+* bench at ss, -40 C, 1.0 V, NM2 carried 1.4 uA/um (gm/ID 26 /V in the ss
+* table, weak inversion). 3 um took 25 ps off the extracted read there.
+XNM2 cp   bn   VSS  VSS sg13_lv_nmos w=3u   l=0.13u ng=2 ad=0.57p  as=1.02p  pd=3.76u ps=7.36u
+XNM3 cn   bp   VSS  VSS sg13_lv_nmos w=3u   l=0.13u ng=2 ad=0.57p  as=1.02p  pd=3.76u ps=7.36u
 
 * ---------------------------------------------------------------------------
 * End of read

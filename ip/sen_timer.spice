@@ -24,7 +24,12 @@ XNI1 st   stb   VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd
 * L, so three stages of 2.9 um take less charge than five of 1.3 um. The
 * pulse must last three times the REDSA's resolve time from a 1% input,
 * and that time is longest at ss, -40 C and 1.0 V, where the chain is not
-* at its slowest.
+* at its slowest. The d2 rise through the starving PMOS took 3.6 ns of the
+* 5.8 ns pulse there in the delay bench, as the ss sizing table swept at
+* L = 2.9 um gives 6.5 uA/um for the PMOS against 39 uA/um for the NMOS at
+* VGS = VDS = VDD. On the extracted core the resolve time there grew to
+* 2.4 ns, so that PMOS alone is 4.5 um long, which gives about 8.6 ns. At
+* ss, 125 C the chain then outlasts START, which ends the pulse at 10 ns.
 
 XPD1 hp1  st    VDD   VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XSP1 d1    VSS   hp1   VDD sg13_lv_pmos w=0.15u l=2.9u  ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -32,7 +37,7 @@ XSN1 d1    VDD   hn1   VSS sg13_lv_nmos w=0.15u l=2.9u  ng=1 ad=0.051p as=0.051p
 XND1 hn1  st    VSS   VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 XPD2 hp2  d1   VDD   VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XSP2 d2    VSS   hp2   VDD sg13_lv_pmos w=0.15u l=2.9u  ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XSP2 d2    VSS   hp2   VDD sg13_lv_pmos w=0.15u l=4.5u  ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XSN2 d2    VDD   hn2   VSS sg13_lv_nmos w=0.15u l=2.9u  ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XND2 hn2  d1   VSS   VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
@@ -63,7 +68,10 @@ XNF1 nf   d5   VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=
 * SEN driver
 * ---------------------------------------------------------------------------
 * SEN carries the two read switches, the late-edge inverter and the wire,
-* about 10 fF
+* about 10 fF. With the precharge gates and the driver's own drains the
+* PMOS delivers 23 fC per rising edge in the delay bench at ss, -40 C,
+* 1.0 V, and SEN rises from 10% to 90% in 150 ps. The ss table gives
+* 94 uA/um for the PMOS and 170 uA/um for the NMOS at VGS = VDS = VDD.
 XPS0 SEN  senb VDD VDD sg13_lv_pmos w=2u    l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XNS0 SEN  senb VSS VSS sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 

@@ -624,7 +624,7 @@ def redsa_half(sheet, devices, y_n, y_p, inner, gap):
     nm4_left = nm8_left - gap - width(d["NM4"])
     nm4 = sheet.place(d["NM4"], nm4_left, y_n, "n", up="d", down="s", gate=("up", 0))
     ni0_left = nm4_left - gap - width(d["NI0"])
-    sheet.place(d["NI0"], ni0_left, y_n, "n", "right", up="d", down="s", gate=("up", "s"))
+    sheet.place(d["NI0"], ni0_left, y_n, "n", "left", up="d", down="s", gate=("up", "s"))
     nm2_left = ni0_left - gap - width(d["NM2"])
     nm2 = sheet.place(d["NM2"], nm2_left, y_n, "n", "left", down="sd", gate=("up", "s"))
     nm0_left = nm2_left - gap - width(d["NM0"])
@@ -651,11 +651,12 @@ def redsa_half(sheet, devices, y_n, y_p, inner, gap):
     sheet.place(d["PM6"], pm4_left + width(d["PM4"]) + gap, y_p, "p", "right", up="s", down="d", gate=("down", "s"))
     sheet.place(d["PI0"], ni0_left, y_p, "p", "right", up="s", down="d", gate=("down", "s"))
     sheet.place(d["PM2"], nm2_left, y_p, "p", "left", up="s", down="d", gate=("up", "d"))
-    sheet.place(d["PM0"], nm0_left, y_p, "p", "right", up="s", down="d", gate=("down", "s"))
+    sheet.place(d["PM0"], nm0_left, y_p, "p", "left", up="s", down="d", gate=("down", "s"))
     pm10_left = upper.columns[1] - column_offset(sheet, d["PM10"], 1)
     sheet.place(d["PM10"], pm10_left, y_p, "p", "left", up="s", down="d", gate=("up", "d"))
     sheet.place(dummy(d["PM0"], "VDD"), end_left, y_p, "p", up="sd", gate=("down", 0), tied=True)
-    return {"cp": nm2.columns[1], "VDD": nm4.columns[0], "OUTP": nm0.columns[1], "end": end_left}
+    return {"cp": nm2.columns[1], "VDD": nm4.columns[0], "OUTP": nm0.columns[1], "done": lower.columns[0],
+            "end": end_left}
 
 
 def redsa_control(sheet, d, y_sp, y_sn, strip, gap):
@@ -753,7 +754,7 @@ def draw_redsa(layout):
     bit_lines = RAIL + RAIL_GAP + END_PAD
     nodes = bit_lines + PITCH
     y_n = nodes + GATE_TRACK + n_height
-    middle = [y_n + GATE_TRACK + PITCH * index for index in range(13)][::-1]
+    middle = [y_n + GATE_TRACK + PITCH * index for index in range(12)][::-1]
     y_p = middle[0] + GATE_TRACK
     tops = [y_p + sheet.pcell(devices[name])[1].height() for name in ("PM2", "PM10")]
     y_sen = max(tops) + GATE_TRACK
@@ -773,12 +774,12 @@ def draw_redsa(layout):
     # above and below the pairs.
     sheet.channel("T", "VDD", [(y_sen, {"SEN"})])
     sheet.channel("M", None, list(zip(middle, [{"hold"}, {"OUTP"}, {"cp"}, {"bp"}, {"VDD"}, {"ap", "an"},
-                                               {"VDD"}, {"bn"}, {"cn"}, {"OUTN"}, {"VDD"}, {"done"}, {"read"}])))
+                                               {"VDD"}, {"bn"}, {"cn"}, {"OUTN"}, {"VDD"}, {"done", "read"}])))
     sheet.channel("X", None, [(middle[5], {other for net, other, centre in TWISTS})])
     for index in (4, 6):
         sheet.gaps["M", index] = (-ZONE - gap, ZONE + gap)
     sheet.channel("B", "VSS", [(nodes, {"cp", "kp", "SL", "kn", "cn"}), (bit_lines, {"BLP", "BLN"})])
-    sheet.channel("S", None, list(zip(strip, [{"done"}, {"read"}, {"busy", "readb", "SEN", "hold"},
+    sheet.channel("S", None, list(zip(strip, [{"done"}, {"busy", "readb", "SEN", "hold"}, {"read"},
                                               {"OUTP", "nd", "OUTN"}])))
     sheet.channel("V", "VSS", [], rail_y=y_top)
     sheet.partners = {"OUTP": "OUTN", "OUTN": "OUTP", "bp": "bn", "bn": "bp", "cp": "cn", "cn": "cp"}
@@ -823,14 +824,16 @@ def draw_redsa(layout):
     sheet.span("T", "SEN", right - END_PAD)
     sheet.trunk("SEN", sen, ["T", "S"])
 
-    # Read control down to the core, clear of the twists' steps and of the
-    # core's trunks: read and done in mirrored pairs, since they cross the
-    # pairs, hold once
+    # Read control down to the core in mirrored pairs, since it crosses the
+    # pairs, and hold once. read comes down beside the axis and done at the
+    # row ends, where its gates are, so the two never run side by side: on
+    # neighbouring tracks and trunks read coupled 7 fF into done and lifted
+    # it to about a third of VDD as it rose.
     free = [x for x in range(ZONE - END_PAD + PITCH, right, PITCH)
             if all(abs(abs(x) - abs(other)) >= PITCH for other in taken)]
-    for net, x in (("read", free[0]), ("done", free[1])):
-        for sign in (-1, 1):
-            sheet.trunk(net, sign * x, ["S", "M"])
+    for sign in (-1, 1):
+        sheet.trunk("read", sign * free[0], ["S", "M"])
+        sheet.trunk("done", sign * (marks[False]["done"] + PITCH), ["S", "M"])
     sheet.trunk("hold", -free[2], ["S", "M"])
     sheet.span("M", "hold", -free[2], free[2])
 
