@@ -52,7 +52,9 @@ Nmn7 mn7 sl mtj_bench state=1
 xff ffq ffqn 0 q vdd vdd 0 sg13g2_dfrbp_1
 
 .ic v(q)=0 v(qb)={vdd} v(xdut.blp)=0 v(xdut.bln)=0 v(sl)=0
-.tran 5p 68n
+* A 20 ps step limit moved the resolve time at ss, -40 C, 1.0 V by 12 ps
+* of 2.44 ns against 5 ps, at under half the run time.
+.tran 5p 68n 0 20p
 .save v(vdd) v(xdut.sen) v(xdut.outp) v(xdut.outn)
 
 .control

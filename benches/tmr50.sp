@@ -52,7 +52,9 @@ xj7 mp7 mn7 sl mtj_pair bit=0 tmr=0.5
 xff ffq ffqn 0 q vdd vdd 0 sg13g2_dfrbp_1
 
 .ic v(q)=0 v(qb)={vdd}
-.tran 5p 135n
+* A 20 ps step limit read the same at the slow corner as 5 ps, at half
+* the run time.
+.tran 5p 135n 0 20p
 .save v(q) v(vdd) v(xdut.sen) v(xdut.outp) v(xdut.outn)
 
 .control

@@ -93,10 +93,11 @@ built from the same netlists.
 
 On the drawn core the energy bench gave 506 fJ, and 500 fJ after the
 changes of 1.13 and 1.14, which cut the wiring of read and done but widened
-the latch, evaluation and inverter devices. The SEN timer remains the largest single item at about 90 fJ against its
-40 fJ share, because the starving channels that set the pulse width carry
-about 12 fF a stage. Shorter starving devices shorten the pulse below three
-times the resolve time at ss, -40 C and 1.0 V.
+the latch, evaluation and inverter devices. The SEN timer remains the
+largest single item at about 90 fJ against its 40 fJ share, because the
+starving channels that set the pulse width carry about 12 fF a stage.
+Shorter starving devices shorten the pulse below three times the resolve
+time at ss, -40 C and 1.0 V.
 
 1.3 Select inverters tied back onto their own inputs
 ----------------------------------------------------
@@ -323,7 +324,8 @@ extracted redsa.
      - latch and evaluation NMOS 3 um, inverter PMOS 4 um, both devices of
        the output latch's input inverters doubled
      - 0.976 ns, 0.981 ns worst of all corners and ends in the full run
-       of ``signoff run signoff/harrow_sense.toml``
+       of ``signoff run signoff/harrow_sense.toml``, with an offset sigma
+       of 6.78% at the slow corner
 
 Three variants were not kept. Widening only the PMOS of the output latch's
 input inverters gained 33 ps but raised their threshold towards the dip of
