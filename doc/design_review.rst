@@ -201,7 +201,10 @@ below with the fix and the cover.
      - major
      - Accepted at 2 um. The A-node release was moved later (hold
        inverters at L = 0.26 um), which took the 20-sample offset at the
-       slow corner from 7.75% to about 6.6% in scratch runs. Moving the
+       slow corner from 7.75% to about 6.6% in scratch runs. On the
+       extracted core that release came 0.52 ns after read, and the hold
+       inverters are now at L = 0.2 um and wider, for a release 0.35 ns
+       after read (doc/failures.rst, 1.13). Moving the
        switch above the clamp was tried as a PMOS and failed at the slow
        corner, because the PMOS stops conducting once the A node falls to
        about abs(Vtp).
@@ -210,7 +213,10 @@ below with the fix and the cover.
      - Energy, read delay and the SEN width against the resolve time have
        small margins for what extraction adds.
      - minor
-     - None beyond the sizes.
+     - On the drawn core read_delay and sen_resolve_margin were missed and
+       were recovered by rerouting the read control, wider devices and a
+       longer starving PMOS in the timer (doc/failures.rst, 1.13 and 1.14).
+       read_energy stays missed.
      - Rows read_energy, read_delay and sen_resolve_margin on the extracted
        core in CI.
    * - C8

@@ -353,3 +353,21 @@ The starving PMOS of the second stage, which sets most of the pulse, is
 now 4.5 um long instead of 2.9 um, which lengthens SEN at that corner to
 about 8.6 ns for one device's channel charge. The ratio there is now 3.48.
 
+1.15 Wrong reads at TMR 50% with mismatch at the fast corner
+------------------------------------------------------------
+
+``make tmr50-mismatch`` with the sizes of 1.13 gave 2 wrong reads in 164 at
+the fast corner: mismatch sample 4 read 1 four times against alternating
+data, each read resolved to full swing. The sf corner and the nominal runs
+gave none. Copies of that sample's deck with single blocks set back to
+their former sizes showed the cause in the hold inverters: with their
+former sizes (L = 0.26 um, 0.15 and 0.3 um wide) the sample read
+correctly, at L = 0.26 um with the doubled widths it read once wrong, and
+the wider latch, evaluation and inverter devices made no difference. The
+earlier release of the A nodes leaves the bit lines less settled, which
+moves the offset of that sample past the TMR 50% signal at ff, 125 C,
+1.32 V. The former sizes take the extracted read delay at ss, -40 C,
+1.0 V to 1.13 ns and the doubled widths at L = 0.26 um to 0.993 ns, in
+copies of the delay deck. No fix is made. The case stays listed in
+signoff/pending and in doc/recorded_runs.rst, Section 6.
+

@@ -8,8 +8,8 @@ harrow-sense recorded runs
 These runs are too long for CI or answer a question that no row asks. Each
 is a make target. Unless a section says otherwise, they simulate the
 schematic with the estimated wire loads of ip/harrow_sense.spice, at the
-netlists of the commit that adds this page, and the extracted figures of
-the rows are those of the CI run named in the README.
+netlists of the commit that last changes this page, and the extracted
+figures of the rows are those of the CI run named in the README.
 
 2 Nominal offset against the other contexts and the latch state
 ===============================================================
@@ -26,26 +26,27 @@ results are given in the table below, in % of R_P.
      - Q starts at 0
      - Q starts at 1
    * - mixed (parallel, antiparallel)
-     - -0.49
-     - +0.10
+     - -0.29
+     - -0.10
    * - swapped (antiparallel, parallel)
      - -0.29
-     - +0.10
+     - -0.10
    * - all parallel
-     - -0.49
-     - +0.10
+     - -0.29
+     - -0.10
    * - all antiparallel
-     - -0.49
-     - +0.10
+     - -0.29
+     - -0.10
 
 The unresolved band was 0.20% in every case. The pattern of the other
-contexts moves the offset by at most 0.2%, about one bisection step, since
-their junction tops no longer swing. The first state of the latch moves it
-by about 0.6%. The offset bench therefore measures every sample from both
-latch states and keeps the result farther from zero, which the unit tests
-of harrow_sense/offset.py check with unequal values in both orders. The
-first cut had a nominal offset of about +2.4% at tt, which came from the
-C-node history and the latch loading of doc/failures.rst, 1.5 and 1.6.
+contexts does not move the offset, since their junction tops no longer
+swing. The first state of the latch moves it by about 0.2% (0.6% with the
+sizes before doc/failures.rst, 1.13). The offset bench therefore measures
+every sample from both latch states and keeps the result farther from zero,
+which the unit tests of harrow_sense/offset.py check with unequal values in
+both orders. The first cut had a nominal offset of about +2.4% at tt, which
+came from the C-node history and the latch loading of doc/failures.rst, 1.5
+and 1.6.
 
 3 What the feedback pair buys
 =============================
@@ -91,28 +92,32 @@ split is given in the table below.
    * - Block or phase
      - Energy (fJ)
    * - redsa
-     - 355.8
+     - 340.4
    * - sen_timer
-     - 113.3
+     - 119.8
    * - ctx_select
      - 22.7
    * - out_latch
-     - 15.9
+     - 17.7
    * - total
-     - 507.8
+     - 500.7
    * - select change and precharge, up to SEN
-     - 45.2
+     - 47.0
    * - decision, SEN to Q 50%
-     - 189.2
+     - 166.5
    * - end of read, Q 50% to SEN fall
-     - 168.4
+     - 177.3
    * - recharge after SEN fall
-     - 105.0
+     - 109.8
 
 The same deck on the schematic, in the scratch runs of doc/failures.rst,
-1.2, gave about 170 fJ in the REDSA and 90 fJ in the timer. The difference
-is the wiring of the drawn REDSA (doc/failures.rst, 1.12), which the
-timer also sees on SEN.
+1.2, gave about 170 fJ in the REDSA and 90 fJ in the timer, before the
+sizes of doc/failures.rst, 1.13 and 1.14. The difference is the wiring of
+the drawn REDSA (doc/failures.rst, 1.12), which the timer also sees on
+SEN and read, the wider latch, evaluation and inverter devices, and the
+longer starving PMOS of the timer. This split uses a 5 ps step limit, the
+energy bench of CI 20 ps. On the energy bench the two limits gave
+500.0 and 499.5 fJ.
 
 5 Crossings
 ===========
@@ -132,25 +137,25 @@ results are given in the table below.
      - Read delay (ns)
      - Standby (uA)
    * - ss, -40 C, 1.32 V, passives wcs
-     - 6.48
+     - 10.40
      - 0
-     - 0.402
+     - 0.316
      - 0.0004
    * - ff, 125 C, 1.0 V, passives bcs
-     - 7.74
+     - 12.15
      - 0
-     - 0.485
-     - 0.326
+     - 0.377
+     - 0.391
    * - tt transistors, passives wcs
-     - 7.47
+     - 12.17
      - 0
-     - 0.419
-     - 0.002
+     - 0.327
+     - 0.003
    * - tt transistors, passives bcs
-     - 7.51
+     - 12.23
      - 0
-     - 0.419
-     - 0.002
+     - 0.327
+     - 0.003
 
 No block stopped working at a crossing. The standby run at ss, -40 C,
 1.32 V ended with BLP floating at 0.53 V: with no context selected the bit
@@ -163,12 +168,16 @@ can start from a charged bit line. The restore bench starts the lines at
 
 ``make tmr50-mismatch`` runs the TMR 50% bench with the worst junction
 variations and 40 mismatch samples at the fast and sf corners, where the
-junction bias leaves the least signal, on the schematic. All 164 reads of
-each corner (the nominal run and 40 samples, four reads each) were correct
-and resolved. The smallest split of OUTP and OUTN when SEN fell was the
-full supply (1.32 V at fast, 1.0 V at sf), because the read ends only once
-one output is low and the latch then holds it at VSS. The run gives no
-read-error estimate beyond no error in 164 reads at each corner.
+junction bias leaves the least signal, on the schematic. Each corner has
+164 reads (the nominal run and 40 samples, four reads each). At sf all
+were correct. At fast, sample 4 read 1 four times against alternating
+data, so 2 of the 164 reads were wrong, and the other 162 were correct.
+Every read resolved. The smallest split of OUTP and OUTN when SEN fell was
+the full supply (1.32 V at fast, 1.0 V at sf), wrong reads included,
+because the read ends only once one output is low and the latch then holds
+it at VSS. The cause of the wrong reads is in doc/failures.rst, 1.15, and
+the case stands in signoff/pending. With the sizes before doc/failures.rst,
+1.13, the same run gave no wrong read at either corner.
 
 7 Runs not made
 ===============

@@ -4,7 +4,7 @@ harrow-sense is a non-volatile configuration-bit read path for an automotive
 microcontroller on IHP SG13G2. One reliability-enhanced differential sensing
 amplifier (REDSA) is shared by eight complementary MTJ pairs through a
 transmission-gate context select. A current-starved inverter chain times the
-sense-enable pulse (SEN), a static NAND latch holds the result, and a
+sense-enable pulse (SEN), a static set/reset latch holds the result, and a
 SystemVerilog sequencer restores the eight bits into a shadow register at
 every wake-up. All analog blocks are sg13_lv transistors at 1.0 to 1.32 V and
 -40 to 125 C, and every figure is untrimmed.
@@ -57,7 +57,9 @@ A read runs in three steps, all inside the REDSA.
 Nothing after the decision discharges the lines or leaves an inverter in
 its switching region, so a long SEN pulse costs only leakage. The pulse is
 set by the starved chain of sen_timer and must last three times the
-resolve time from a 1% junction difference (row sen_resolve_margin). The
+resolve time from a 1% junction difference (row sen_resolve_margin). Where
+the chain is slowest (ss, 125 C, 1.0 V) it outlasts a 10 ns START, which
+then ends the pulse. The
 output latch sees each REDSA output on one inverter and one PMOS gate,
 whatever it holds, and Q rises one gate after OUTP falls.
 
