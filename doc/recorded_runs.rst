@@ -52,9 +52,11 @@ and 1.6.
 =============================
 
 ``make no-feedback`` runs the offset and TMR 50% benches on a copy of the
-project with PM4 and PM5 removed (recorded/no_feedback.patch). Both runs
-measured each offset sample from Q = 0 only, as the offset bench did before
-Section 2 was added. The results are compared in the table below.
+project with PM4 and PM5 removed (recorded/no_feedback.patch), on the
+schematic. The design as it is was measured by the first 40 samples of
+``make offset-200`` (Section 7), which use the same seeds. Both measure
+every sample from both first states of the latch. The results are compared
+in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -63,8 +65,8 @@ Section 2 was added. The results are compared in the table below.
      - With PM4/PM5
      - Without
    * - offset sigma, 40 samples at the slow corner
-     - 6.12% of R_P
-     - 6.11% of R_P
+     - 6.73% of R_P
+     - 6.75% of R_P
    * - TMR 50% reads with worst variations, five corners
      - 0 errors
      - 0 errors
@@ -72,11 +74,8 @@ Section 2 was added. The results are compared in the table below.
 In this read path the feedback pair buys no measurable margin. The early
 end of the read recharges the A nodes as soon as one output falls, and the
 C nodes start every read at VDD, so PM4 and PM5 act only during the short
-regeneration. The comparison run with PM4/PM5 used an earlier sizing of
-the output latch and the SEN timer (the values differ from the final ones
-by the PMOS of the latch inputs and 0.2 um of starving length), which does
-not enter the offset of the REDSA. The pair is kept because the REDSA
-topology is the specification's.
+regeneration. The pair is kept because the REDSA topology is the
+specification's.
 
 4 Read energy by block and phase
 ================================
@@ -179,13 +178,38 @@ it at VSS. The cause of the wrong reads is in doc/failures.rst, 1.15, and
 the case stands in signoff/pending. With the sizes before doc/failures.rst,
 1.13, the same run gave no wrong read at either corner.
 
-7 Runs not made
-===============
+7 Offset with 200 samples
+=========================
 
-The run below is a make target that was not run to completion for the
-netlists of this commit, and stands in signoff/pending.
+``make offset-200`` runs the offset bench with 200 mismatch samples at the
+slow corner (ss, -40 C, 1.0 V) on the schematic, each sample from both
+first states of the latch, the worse kept. It took 71 minutes as five
+cores, beside other runs. The results are set beside the row's 40 samples in the table
+below.
 
-- ``make offset-200``: 200 mismatch samples at the slow corner. With both
-  first states of the latch a sample takes about 100 s of CPU, so the run
-  takes about 5.5 CPU hours. A start was stopped after 15 samples when the
-  offset bench changed to measure both states.
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Samples
+     - Sigma (% of R_P)
+     - Mean (% of R_P)
+     - Range (% of R_P)
+   * - make offset-200, schematic
+     - 200
+     - 6.36
+     - -0.59
+     - -21.4 to +21.3
+   * - its first 40 samples
+     - 40
+     - 6.73
+     - -1.31
+     -
+   * - CI row offset_sigma, extracted redsa and ctx_select
+     - 40
+     - see the README
+     -
+     -
+
+Two of the 200 samples lie beyond three sigma. The unresolved band of
+every sample was at most 0.20%.
