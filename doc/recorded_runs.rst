@@ -183,9 +183,9 @@ the case stands in signoff/pending. With the sizes before doc/failures.rst,
 
 ``make offset-200`` runs the offset bench with 200 mismatch samples at the
 slow corner (ss, -40 C, 1.0 V) on the schematic, each sample from both
-first states of the latch, the worse kept. It took 71 minutes as five
-cores, beside other runs. The results are set beside the row's 40 samples in the table
-below.
+first states of the latch, the worse kept. It took 71 minutes with five
+runs in parallel, beside other runs. The results are set beside the row's
+40 samples in the table below.
 
 .. list-table::
    :header-rows: 1

@@ -74,8 +74,8 @@ are in doc/design_review.rst, Section 2.
 ## 3 Results
 
 The figures below come from one run of `.ci/run` on a clean clone of main
-with an empty HOME, at the commit before this table (`signoff run` of both
-configurations, 28 minutes on 8 cores, SIGNOFF OPEN for harrow_sense and
+with an empty HOME, at commit 72f205a (`signoff run` of both
+configurations, 22 minutes on 8 cores, SIGNOFF OPEN for harrow_sense and
 SIGNOFF PASS for harrow_sense_core). In that run redsa and ctx_select are
 simulated from their extracted layouts (capacitance only) and sen_timer and
 out_latch from their schematics with estimated wire loads. signoff labels
@@ -86,22 +86,22 @@ such a mixed run "on the schematic", because two leaves have no layout.
 | restore_typical: eight contexts, TMR 100%, 0x55 and 0xAA | 0 bits | 0 | tt | met |
 | restore_corners: the same at every corner | 0 bits | 0 | tt, slow, fast, sf, fs | met |
 | restore_codes (own row): 0x33 and 0x0F | 0 bits | 0 | tt | met |
-| read_delay: SEN to Q 50%, flip-flop load | 1 ns | 1.307 ns | slow, -40 C, 1.0 V (worst of 20) | missed, pending |
-| read_delay_stretch | 0.5 ns | 1.307 ns | slow, -40 C, 1.0 V | missed (stretch) |
-| offset_sigma: 40 samples, worse of both latch states | 8% of R_P | 6.61% | slow | met |
-| offset_sigma_stretch | 5% of R_P | 6.61% | slow | missed (stretch) |
+| read_delay: SEN to Q 50%, flip-flop load | 1 ns | 0.982 ns | slow, -40 C, 1.0 V (worst of 20) | met, extracted core |
+| read_delay_stretch | 0.5 ns | 0.982 ns | slow, -40 C, 1.0 V | missed (stretch) |
+| offset_sigma: 40 samples, worse of both latch states | 8% of R_P | 6.78% | slow | met, extracted core |
+| offset_sigma_stretch | 5% of R_P | 6.78% | slow | missed (stretch) |
 | tmr50_reads: TMR 50%, worst variations | 0 reads | 0 | tt, slow, fast, sf, fs | met |
-| read_energy | 300 fJ | 506 fJ | tt | missed, pending |
-| standby_current | 1 uA | 0.41 uA | fast | met |
-| sen_resolve_margin (own row): SEN width over resolve time from 1% | at least 3 | 2.41 | slow, -40 C, 1.0 V (worst of 20) | missed, pending |
+| read_energy | 300 fJ | 499 fJ | tt | missed, pending |
+| standby_current | 1 uA | 0.49 uA | fast | met |
+| sen_resolve_margin (own row): SEN width over resolve time from 1% | at least 3 | 3.49 | slow, -40 C, 1.0 V (worst of 20) | met, extracted core |
 | model_delay | 15% | none | tt | model not built, pending |
 | logic_bench, logic_reset | 0 | none | | logic bench not built, pending |
 | flow_setup_slack, flow_hold_slack, flow_violations | | none | | flow not built, pending |
 | core_redsa_reads (own row, drawn core): REDSA alone, both data | 0 reads | 0 | tt, slow, fast | met, extracted |
-| core_ctx_path (own row, drawn core): worst selected path | 3980 Ohm | 2843 Ohm | slow (547 Ohm at fast) | met, extracted |
+| core_ctx_path (own row, drawn core): worst selected path | 3980 Ohm | 2843 Ohm | slow | met, extracted |
 | kit_rule_lu_b, kit_rule_wide_space (own rows, own script) | 0 | 0 | drawn GDS | met |
 
-DRC found no error and LVS matched for both drawn cells (redsa 359 um2,
+DRC found no error and LVS matched for both drawn cells (redsa 450 um2,
 ctx_select 264 um2 in that run), and both planted faults (latch inputs
 swapped, one select gate left unconnected in the layout) were caught. The
 worst read delay of each corner, over both temperature ends and both
@@ -109,14 +109,14 @@ supply ends, is given in the next table, from the same run.
 
 | Corner | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|
-| read delay (ns) | 1.001 | 1.307 | 0.772 | 1.002 | 1.002 |
+| read delay (ns) | 0.743 | 0.982 | 0.564 | 0.744 | 0.746 |
 
-The same schematic netlists with estimated wire loads (scratch and
-`signoff sim --schematic` runs, doc/failures.rst) gave 0.88 ns, 308 fJ and
-a resolve margin of 3.3. The three missed rows come from the wiring of the
-drawn REDSA (doc/failures.rst, 1.12), which is the open work. The restore
-bench's supply current after done, for both read paths together, was 0.86
-uA at the fast corner and at most 0.22 uA elsewhere.
+The read delay and the resolve margin were recovered on the drawn core by
+rerouting the read control, wider devices and a longer starving PMOS in
+the timer (doc/failures.rst, 1.13 and 1.14). The read energy stays missed.
+The recorded runs, including 200 offset samples (6.36% on the schematic)
+and two wrong reads in 164 at TMR 50% with mismatch at the fast corner,
+are in doc/recorded_runs.rst.
 
 ## 4 Set-up and use
 
