@@ -68,8 +68,8 @@ xb vdd vdrv 0 clk_src rst_src dclk_b drst_b dsense_b
 
 .control
 set num_threads=1
-* A 50 ps step limit restored every bit at tt as 20 ps did, in about
-* half the time.
+* A 50 ps step limit restored every bit at tt as 20 ps did, in 195 s of
+* CPU.
 tran 10p 400n 0 50p
 
 * ---------------------------------------------------------------------------

@@ -42,26 +42,20 @@ A read runs in three steps, all inside the REDSA.
 1. SEN rises and the net read follows it through a transmission gate. The
    read switches close, and the bit lines charge from VDD through the
    A-node precharge devices and the clamps until the clamp current equals
-   the junction current (about 0.4 V at tt and 0.2 V at ss, -40 C, 1.0 V,
-   the peak junction bias that the delay bench printed on the schematic).
-2. Two slow inverters after read, hold releases the A nodes, which
-   discharge at the two junction currents. The inverters, the crossed
-   evaluation devices, the feedback pair PM4/PM5 and the latch resolve the
-   difference as in "A Reliability-Enhanced Differential Sensing Amplifier
-   for Hybrid CMOS/MTJ Logic Circuits" (Sections 2 and 3).
-3. When one output falls, done (a NAND of the outputs with weak pull-ups)
+   the junction current (0.21 V at ss, -40 C, 1.0 V up to 0.45 V at ff,
+   -40 C, 1.32 V, the peak junction bias that the delay bench printed in the
+   CI run of Section 3, with the extracted core).
    pulls read low, which opens the bit-line path, and two inverters later
    hold lets the A nodes recharge. The C node under the low output is pulled
    to VSS, so the latch holds its low output statically until SEN falls.
 
-Nothing after the decision discharges the lines or leaves an inverter in
-its switching region, so a long SEN pulse costs only leakage. The pulse is
-set by the starved chain of sen_timer and must last three times the
-resolve time from a 1% junction difference (row sen_resolve_margin). Where
-the chain is slowest (ss, 125 C, 1.0 V) it outlasts a 10 ns START, which
-then ends the pulse. The
-output latch sees each REDSA output on one inverter and one PMOS gate,
-whatever it holds, and Q rises one gate after OUTP falls.
+Nothing after the decision discharges the lines or leaves an inverter in its
+switching region, so a long SEN pulse costs only leakage. The pulse is set
+by the starved chain of sen_timer and must last three times the resolve time
+from a 1% junction difference (row sen_resolve_margin). Where the chain is
+slowest (ss, 125 C, 1.0 V) it outlasts a 10 ns START, which then ends the
+pulse. The output latch sees each REDSA output on one inverter and one PMOS
+gate, whatever it holds, and Q rises one gate after OUTP falls.
 
 This operation replaced a first cut in which the clamps charged the bit
 lines, SL and the fourteen unselected junction tops to about 0.94 V between
