@@ -45,6 +45,12 @@ A read runs in three steps, all inside the REDSA.
    the junction current (0.21 V at ss, -40 C, 1.0 V up to 0.45 V at ff,
    -40 C, 1.32 V, the peak junction bias that the delay bench printed in the
    CI run of Section 3, with the extracted core).
+2. Two slow inverters after read, hold releases the A nodes, which
+   discharge at the two junction currents. The inverters, the crossed
+   evaluation devices, the feedback pair PM4/PM5 and the latch resolve the
+   difference as in "A Reliability-Enhanced Differential Sensing Amplifier
+   for Hybrid CMOS/MTJ Logic Circuits" (Sections 2 and 3).
+3. When one output falls, done (a NAND of the outputs with weak pull-ups)
    pulls read low, which opens the bit-line path, and two inverters later
    hold lets the A nodes recharge. The C node under the low output is pulled
    to VSS, so the latch holds its low output statically until SEN falls.
