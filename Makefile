@@ -8,7 +8,8 @@ BUILD   := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all osdi rtl layout layout-png tables pytest signoff test read clean \
-        energy-split offset-conditions offset-200 tmr50-mismatch crossings no-feedback
+        energy-split offset-conditions offset-200 tmr50-mismatch crossings no-feedback \
+        delay-supply read-current restore-waves model-fault datasheet
 
 all: osdi rtl
 
@@ -76,10 +77,12 @@ read: all
 	signoff sim -j $(JOBS) signoff/harrow_sense.toml restore delay --corner tt
 
 # ---------------------------------------------------------------------------
-# Recorded runs (outside CI, results in doc/recorded_runs.rst)
+# Recorded runs (outside CI, results in harrow-sense recorded runs)
 # ---------------------------------------------------------------------------
-# All but energy-split simulate the schematic with estimated wire loads, so
-# that they need no layout and compare with each other.
+# offset-conditions, offset-200, tmr50-mismatch, crossings and no-feedback
+# simulate the schematic with estimated wire loads, so that they need no
+# layout and compare with each other. The others take redsa and ctx_select
+# from the drawn core.
 
 RECORDS := $(BUILD)/recorded
 
@@ -122,6 +125,54 @@ no-feedback: all
 	cd $(RECORDS)/no_feedback && { \
 	  signoff sim -j $(JOBS) --schematic signoff/harrow_sense.toml offset --corner slow && \
 	  signoff sim -j $(JOBS) --schematic signoff/harrow_sense.toml tmr50; } | tee ../no_feedback.log
+
+# Read delay at four supplies, both temperature ends and every corner, on
+# the drawn core
+delay-supply: all layout
+	mkdir -p $(RECORDS)
+	signoff sim -j $(JOBS) --out $(RECORDS)/delay_supply signoff/harrow_sense.toml delay \
+	  --at temp=-40,125 --at vdd=1.0,1.1,1.2,1.32 > $(RECORDS)/delay_supply.log 2>&1; \
+	  status=$$?; cat $(RECORDS)/delay_supply.log; exit $$status
+
+# Peak current of the parallel junction with the oxide 3% thin, at 1.32 V
+read-current: all layout
+	mkdir -p $(RECORDS)
+	signoff sim -j $(JOBS) --out $(RECORDS)/read_current recorded/records.toml read_current \
+	  --corner tt,slow,fast,sf,fs --at temp=-40,125 --at vdd=1.32 > $(RECORDS)/read_current.log 2>&1; \
+	  status=$$?; cat $(RECORDS)/read_current.log; exit $$status
+
+# One restore of 0x55 and 0xAA at tt with its waveforms written out
+restore-waves: all layout
+	mkdir -p $(RECORDS)
+	signoff sim -j $(JOBS) --out $(RECORDS)/restore_waves recorded/records.toml restore_waves \
+	  --corner tt > $(RECORDS)/restore_waves.log 2>&1; \
+	  status=$$?; cat $(RECORDS)/restore_waves.log; exit $$status
+
+# The model bench on the design and on a copy with the SL return drawn at
+# minimum width, with that copy's delay bench at the slow corner
+model-fault: all layout
+	rm -rf $(RECORDS)/model_fault $(RECORDS)/model_clean && mkdir -p $(RECORDS)/model_fault/build
+	rsync -a --exclude build --exclude .git ./ $(RECORDS)/model_fault/
+	cp -r $(BUILD)/models $(BUILD)/rtl $(RECORDS)/model_fault/build/
+	patch -p1 -d $(RECORDS)/model_fault < tests/faults/foot_minimum_width.patch
+	{ signoff sim --out $(RECORDS)/model_clean signoff/harrow_sense.toml model --corner tt && \
+	  cd $(RECORDS)/model_fault && $(MAKE) --no-print-directory layout >/dev/null && \
+	  signoff sim signoff/harrow_sense.toml model --corner tt && \
+	  signoff sim -j $(JOBS) signoff/harrow_sense.toml delay --corner slow; } > $(RECORDS)/model_fault.log 2>&1; \
+	  status=$$?; cat $(RECORDS)/model_fault.log; exit $$status
+
+# ---------------------------------------------------------------------------
+# Datasheet plots and generated table
+# ---------------------------------------------------------------------------
+# SIGNOFF_RUN holds the harrow_sense folder of a full sign-off run, and
+# CI_RUN names that run in the plots and the table.
+
+SIGNOFF_RUN ?= $(BUILD)/signoff
+CI_RUN      ?= sign-off run in $(SIGNOFF_RUN)
+
+datasheet:
+	$(PYTHON) -m harrow_sense.datasheet --signoff-run $(SIGNOFF_RUN) --ci-run '$(CI_RUN)' \
+	  --records $(RECORDS) --doc doc
 
 clean:
 	rm -rf $(BUILD)

@@ -49,7 +49,7 @@ stands in ``signoff/pending``.
      - blocker
      - 2 um TG NMOS and one large matched clamp pair (4 um by 0.5 um).
      - Row offset_sigma at the slow corner on the extracted core, and the
-       split of the read energy by block and phase in doc/recorded_runs.rst
+       split of the read energy by block and phase in harrow-sense recorded runs
        (``make energy-split``).
    * - R4
      - A 40-sample sigma lies within 0.81 to 1.18 times the true sigma,
@@ -57,7 +57,7 @@ stands in ``signoff/pending``.
      - minor
      - Design target 6.8% (stretch 4.2%).
      - ``make offset-200``, the 200-sample offset run at the slow corner,
-       recorded in doc/recorded_runs.rst.
+       recorded in harrow-sense recorded runs.
    * - R5
      - Near the trip point the REDSA does not resolve within t_SEN, and a
        bisection that must keep a half cannot finish.
@@ -89,7 +89,7 @@ stands in ``signoff/pending``.
        after SEN rises and the value when the first inverter switches
        (``vj_peak``, ``vj_switch``).
      - tmr50 bench at every corner, and ``make tmr50-mismatch`` (40
-       samples at the fast and sf corners) in doc/recorded_runs.rst.
+       samples at the fast and sf corners) in harrow-sense recorded runs.
    * - R9
      - The model's offset had no block simulation at its corner.
      - minor
@@ -204,7 +204,7 @@ below with the fix and the cover.
        slow corner from 7.75% to about 6.6% in scratch runs. On the
        extracted core that release came 0.52 ns after read, and the hold
        inverters are now at L = 0.2 um and wider, for a release 0.35 ns
-       after read (doc/failures.rst, 1.13). Moving the
+       after read (harrow-sense failures, Section 1.13). Moving the
        switch above the clamp was tried as a PMOS and failed at the slow
        corner, because the PMOS stops conducting once the A node falls to
        about abs(Vtp).
@@ -215,7 +215,7 @@ below with the fix and the cover.
      - minor
      - On the drawn core read_delay and sen_resolve_margin were missed and
        were recovered by rerouting the read control, wider devices and a
-       longer starving PMOS in the timer (doc/failures.rst, 1.13 and 1.14).
+       longer starving PMOS in the timer (harrow-sense failures, Sections 1.13 and 1.14).
        read_energy stays missed.
      - Rows read_energy, read_delay and sen_resolve_margin on the extracted
        core in CI.

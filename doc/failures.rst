@@ -369,5 +369,15 @@ moves the offset of that sample past the TMR 50% signal at ff, 125 C,
 1.32 V. The former sizes take the extracted read delay at ss, -40 C,
 1.0 V to 1.13 ns and the doubled widths at L = 0.26 um to 0.993 ns, in
 copies of the delay deck. No fix is made. The case stays listed in
-signoff/pending and in doc/recorded_runs.rst, Section 6.
+signoff/pending and in harrow-sense recorded runs, Section 6.
 
+
+1.16 Bench figures printed under the bench's name
+-------------------------------------------------
+
+The first versions of the logic and flow command benches printed their
+figures as ``logic.failures = 0`` and ``flow.setup_slack_ns = 6.63``.
+signoff files a command bench's figures under the bench's own name, so it
+found no ``failures`` line and the rows were not measured. Both scripts
+now print the bare names (``failures``, ``setup_slack_ns``), as the model
+and offset benches do.

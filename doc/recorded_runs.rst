@@ -41,11 +41,11 @@ results are given in the table below, in % of R_P.
 The unresolved band was 0.20% in every case. The pattern of the other
 contexts does not move the offset, since their junction tops no longer
 swing. The first state of the latch moves it by about 0.2% (0.6% with the
-sizes before doc/failures.rst, 1.13). The offset bench therefore measures
+sizes before harrow-sense failures, Section 1.13). The offset bench therefore measures
 every sample from both latch states and keeps the result farther from zero,
 which the unit tests of harrow_sense/offset.py check with unequal values in
 both orders. The first cut had a nominal offset of about +2.4% at tt, which
-came from the C-node history and the latch loading of doc/failures.rst, 1.5
+came from the C-node history and the latch loading of harrow-sense failures, Section 1.5
 and 1.6.
 
 3 What the feedback pair buys
@@ -109,10 +109,10 @@ split is given in the table below.
    * - recharge after SEN fall
      - 109.8
 
-The same deck on the schematic, in the scratch runs of doc/failures.rst,
-1.2, gave about 170 fJ in the REDSA and 90 fJ in the timer, before the
-sizes of doc/failures.rst, 1.13 and 1.14. The difference is the wiring of
-the drawn REDSA (doc/failures.rst, 1.12), which the timer also sees on
+The same deck on the schematic, in the scratch runs of harrow-sense failures,
+Section 1.2, gave about 170 fJ in the REDSA and 90 fJ in the timer, before the
+sizes of harrow-sense failures, Sections 1.13 and 1.14. The difference is the wiring of
+the drawn REDSA (harrow-sense failures, Section 1.12), which the timer also sees on
 SEN and read, the wider latch, evaluation and inverter devices, and the
 longer starving PMOS of the timer. This split uses a 5 ps step limit, the
 energy bench of CI 20 ps. On the energy bench the two limits gave
@@ -174,9 +174,9 @@ data, so 2 of the 164 reads were wrong, and the other 162 were correct.
 Every read resolved. The smallest split of OUTP and OUTN when SEN fell was
 the full supply (1.32 V at fast, 1.0 V at sf), wrong reads included,
 because the read ends only once one output is low and the latch then holds
-it at VSS. The cause of the wrong reads is in doc/failures.rst, 1.15, and
-the case stands in signoff/pending. With the sizes before doc/failures.rst,
-1.13, the same run gave no wrong read at either corner.
+it at VSS. The cause of the wrong reads is in harrow-sense failures, Section 1.15, and
+the case stands in signoff/pending. With the sizes before harrow-sense failures,
+Section 1.13, the same run gave no wrong read at either corner.
 
 7 Offset with 200 samples
 =========================
@@ -213,3 +213,53 @@ runs in parallel, beside other runs. The results are set beside the row's
 
 Two of the 200 samples lie beyond three sigma. The unresolved band of
 every sample was at most 0.20%.
+
+8 Read delay against supply, junction current and restore waves
+================================================================
+
+Three runs feed the curves of the datasheet and are reported there.
+``make delay-supply`` runs the delay bench on the extracted core at 1.0,
+1.1, 1.2 and 1.32 V, -40 and 125 C, and the process of every corner (40
+runs, all under 1 ns, the slowest at ss, -40 C, 1.0 V with the figure of
+the CI row). ``make read-current`` gives the peak current of the parallel
+junction at 1.32 V with the oxide 3% thin (97 to 117 uA for 0.41 to
+0.50 ns above half of the peak, over every corner's process at both
+temperature ends). ``make restore-waves`` writes the waveforms of one
+restore at tt (0 errors, done at 351.2 ns).
+
+9 Model bench under the read-slowing fault
+==========================================
+
+``make model-fault`` runs the model bench at tt on the design and on a copy
+with the planted fault that draws the SL return NM6 at minimum width
+(0.3 um over two fingers), and the delay bench of that copy at the slow
+corner, all with the extracted core. The results are given in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Design
+     - With the fault
+   * - model.delay_ns at tt (ns)
+     - 0.449
+     - 0.477
+   * - transistor read delay at tt, TMR 100% (ns)
+     - 0.448
+     - 0.477
+   * - model.offset_pct at tt (% of R_P)
+     - -1.46
+     - +4.63
+   * - model.delay_error_pct at tt
+     - 0.13
+     - 0.15
+   * - read delay at ss, -40 C, 1.0 V (ns)
+     - 0.982 (CI row)
+     - 1.102, row read_delay missed
+
+The model follows the slower read, and its nominal offset moves by about
+6% of R_P. The cause of that move was not analysed further, since the
+fault is a test case. The model
+row itself is met in both cases, as it compares the model with the
+transistors of the same netlist.

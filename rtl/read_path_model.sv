@@ -13,19 +13,20 @@
 //
 // with t_one and tau taken apart for a rising and a falling Q. Resistances
 // are the junctions' zero-bias values at the corner's temperature. The
-// defaults are one fit at tt on the extracted core (the model bench prints
-// its own fit); a user passes the fit of the corner in hand.
+// defaults are the fit of the model bench at tt on the extracted core
+// (make model-fault, first half); a user passes the fit of the corner in
+// hand.
 module read_path_model #(
     // Offset bisection at tt, nominal netlist
-    parameter real OFFSET_PCT  = 0.0,
+    parameter real OFFSET_PCT    = -1.4648,
 
     // Delay bench at TMR 50% and 150%, Q rising
-    parameter real T_ONE_RISE_NS = 0.70,
-    parameter real TAU_RISE_NS   = 0.10,
+    parameter real T_ONE_RISE_NS = 0.4344,
+    parameter real TAU_RISE_NS   = 0.00737,
 
     // Delay bench at TMR 50% and 150%, Q falling
-    parameter real T_ONE_FALL_NS = 0.70,
-    parameter real TAU_FALL_NS   = 0.10
+    parameter real T_ONE_FALL_NS = 0.4393,
+    parameter real TAU_FALL_NS   = 0.01314
 ) (
     input  real  r_blp,
     input  real  r_bln,

@@ -67,9 +67,9 @@ This operation replaced a first cut in which the clamps charged the bit
 lines, SL and the fourteen unselected junction tops to about 0.94 V between
 reads, which cost about 150 fJ a read, and in which the floating C nodes
 and the NAND output latch made each read lean on the one before
-(doc/failures.rst, 1.2 and 1.5 to 1.7). The change was read by two
+(harrow-sense failures, Sections 1.2 and 1.5 to 1.7). The change was read by two
 reviewers who had only the specification and its description; their cases
-are in doc/design_review.rst, Section 2.
+are in harrow-sense design review, Section 2.
 
 ## 3 Results
 
@@ -113,15 +113,16 @@ supply ends, is given in the next table, from the same run.
 
 The read delay and the resolve margin were recovered on the drawn core by
 rerouting the read control, wider devices and a longer starving PMOS in
-the timer (doc/failures.rst, 1.13 and 1.14). The read energy stays missed.
+the timer (harrow-sense failures, Sections 1.13 and 1.14). The read energy stays missed.
 The recorded runs, including 200 offset samples (6.36% on the schematic)
 and two wrong reads in 164 at TMR 50% with mismatch at the fast corner,
-are in doc/recorded_runs.rst.
+are in harrow-sense recorded runs.
 
 ## 4 Set-up and use
 
 The project needs ngspice 45 with OSDI, OpenVAF, Icarus Verilog, KLayout,
-Magic and netgen (which signoff calls), the IHP SG13G2 kit under
+Magic and netgen (which signoff calls), OpenROAD-flow-scripts under
+`$FLOW_HOME` with its OpenROAD and Yosys, the IHP SG13G2 kit under
 `$PDK_ROOT`, Python 3.11 with a virtual environment under `build/venv`
 (pytest, gdstk, klayout, numpy, matplotlib, installed by `.ci/run`), and the
 sign-off command `signoff`, which judges every row of the specification.
@@ -140,9 +141,14 @@ the Python tests and run `signoff run` on every configuration in
     make test
 
 The recorded runs outside CI are make targets: `energy-split`,
-`offset-conditions`, `offset-200`, `tmr50-mismatch`, `crossings` and
-`no-feedback`. Their results, failures included, are in
-doc/recorded_runs.rst.
+`offset-conditions`, `offset-200`, `tmr50-mismatch`, `crossings`,
+`no-feedback`, `delay-supply`, `read-current`, `restore-waves` and
+`model-fault`. Their results, failures included, are in harrow-sense
+recorded runs and in the datasheet (doc/datasheet.rst). `make datasheet`
+draws the datasheet's plots and writes its generated tables from a
+sign-off run and the recorded runs:
+
+    make datasheet SIGNOFF_RUN=build/signoff CI_RUN='sign-off run at <commit>'
 
 ## 5 Source tree
 
@@ -153,10 +159,12 @@ The folders are listed in the table below.
 | ip/ | one SPICE subcircuit per block, and the harrow_sense level with wire loads |
 | layout/ | the drawing script of redsa and ctx_select, and their pictures |
 | models/ | the MTJ bench model in Verilog-A |
-| rtl/ | the restore sequencer |
-| benches/ | ngspice decks of the signoff benches |
-| harrow_sense/ | Python: sizing tables, offset measurement, own layout rule checks |
+| rtl/ | the restore sequencer and the real-number read model |
+| tb/ | Icarus testbenches of the sequencer and the model, and their runner |
+| flow/ | the OpenROAD flow script of the sequencer, its SDC and settings |
+| benches/ | ngspice decks of the signoff benches and the recorded runs |
+| harrow_sense/ | Python: sizing tables, offset measurement, model fit, own layout rule checks, datasheet plots |
 | tests/ | Python tests, planted faults (tests/faults), own inputs (tests/cases) |
 | signoff/ | the configurations, the locked limits and the pending list |
 | recorded/ | configurations and a variant patch for the recorded runs |
-| doc/ | design review, design failures, recorded runs, layout pictures |
+| doc/ | datasheet, design review, design failures, recorded runs, plots |
