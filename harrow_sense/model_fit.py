@@ -4,7 +4,6 @@
 
 import math
 import os
-import re
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -24,9 +23,6 @@ R_P = 5.0e-12 / (math.pi * 40.0e-9**2 / 4.0)
 
 FIT_TMR   = (0.5, 1.5)
 CHECK_TMR = 1.0
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-RESULT = re.compile(rf"^(\w+) = ({NUMBER})$")
 
 
 class ModelError(RuntimeError):
@@ -86,37 +82,8 @@ def error_pct(model_ns, transistor_ns):
 # ---------------------------------------------------------------------------
 
 def read_block(text, marker, expected):
-    """Figures between MARKER_begin and MARKER_end; every expected name once, nothing else."""
-    for line in text.splitlines():
-        if offset.ERRORS.search(line):
-            raise ModelError(f"simulator error: {line.strip()}")
-
-    lines = [line.strip() for line in text.splitlines()]
-    begin, end = f"{marker}_begin", f"{marker}_end"
-    if lines.count(begin) != 1 or lines.count(end) != 1:
-        raise ModelError(f"the log holds no single {marker} block")
-    first, last = lines.index(begin), lines.index(end)
-    if last < first:
-        raise ModelError(f"the {marker} block ends before it begins")
-
-    values = {}
-    for line in lines[first + 1:last]:
-        if not line:
-            continue
-        found = RESULT.match(line)
-        if not found:
-            raise ModelError(f"unreadable line in the {marker} block: {line!r}")
-        name, number = found.group(1), float(found.group(2))
-        if name not in expected or name in values:
-            raise ModelError(f"unexpected or repeated figure {name} in the {marker} block")
-        if not math.isfinite(number):
-            raise ModelError(f"{name} is not finite")
-        values[name] = number
-
-    missing = set(expected) - set(values)
-    if missing:
-        raise ModelError(f"the {marker} block lacks {', '.join(sorted(missing))}")
-    return values
+    """Figures between MARKER_begin and MARKER_end, as the offset probe reads them."""
+    return offset.read_block(text, marker, expected, ModelError)
 
 
 # ---------------------------------------------------------------------------

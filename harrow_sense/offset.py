@@ -252,36 +252,44 @@ def run_deck(deck, simulator=("ngspice", "-b"), timeout=600):
     return log
 
 
-def parse_log(text):
-    """Every figure of the result block, each checked by its own flag."""
+def read_block(text, marker, expected, error=None):
+    """Figures between MARKER_begin and MARKER_end; every expected name once, nothing else."""
+    error = error or OffsetError
     for line in text.splitlines():
         if ERRORS.search(line):
-            raise OffsetError(f"simulator error: {line.strip()}")
+            raise error(f"simulator error: {line.strip()}")
 
     lines = [line.strip() for line in text.splitlines()]
-    if lines.count("offset_probe_begin") != 1 or lines.count("offset_probe_end") != 1:
-        raise OffsetError("the log holds no single result block")
-    begin, end = lines.index("offset_probe_begin"), lines.index("offset_probe_end")
-    if end < begin:
-        raise OffsetError("the result block ends before it begins")
+    begin, end = f"{marker}_begin", f"{marker}_end"
+    if lines.count(begin) != 1 or lines.count(end) != 1:
+        raise error(f"the log holds no single {marker} block")
+    first, last = lines.index(begin), lines.index(end)
+    if last < first:
+        raise error(f"the {marker} block ends before it begins")
 
     values = {}
-    for line in lines[begin + 1:end]:
+    for line in lines[first + 1:last]:
         if not line:
             continue
         found = RESULT.match(line)
         if not found:
-            raise OffsetError(f"unreadable line in the result block: {line!r}")
+            raise error(f"unreadable line in the {marker} block: {line!r}")
         name, number = found.group(1), float(found.group(2))
-        if name not in EXPECTED or name in values:
-            raise OffsetError(f"unexpected or repeated figure {name} in the result block")
+        if name not in expected or name in values:
+            raise error(f"unexpected or repeated figure {name} in the {marker} block")
         if not math.isfinite(number):
-            raise OffsetError(f"{name} is not finite")
+            raise error(f"{name} is not finite")
         values[name] = number
 
-    missing = EXPECTED - set(values)
+    missing = set(expected) - set(values)
     if missing:
-        raise OffsetError(f"the result block lacks {', '.join(sorted(missing))}")
+        raise error(f"the {marker} block lacks {', '.join(sorted(missing))}")
+    return values
+
+
+def parse_log(text):
+    """Every figure of the result block, each checked by its own flag."""
+    values = read_block(text, "offset_probe", EXPECTED)
     failed = [name for name in MEASURES if values[f"ok_{name}"] != 1.0]
     if failed:
         raise OffsetError(f"measures failed: {', '.join(failed)}")
