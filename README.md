@@ -74,12 +74,16 @@ are in harrow-sense design review, Section 2.
 ## 3 Results
 
 The figures below come from one run of `.ci/run` on a clean clone of main
-with an empty HOME, at commit 72f205a (`signoff run` of both
-configurations, 22 minutes on 8 cores, SIGNOFF OPEN for harrow_sense and
+with an empty HOME, at commit 931a19b (`signoff run` of both
+configurations, 26 minutes on 8 cores, SIGNOFF OPEN for harrow_sense and
 SIGNOFF PASS for harrow_sense_core). In that run redsa and ctx_select are
 simulated from their extracted layouts (capacitance only) and sen_timer and
 out_latch from their schematics with estimated wire loads. signoff labels
 such a mixed run "on the schematic", because two leaves have no layout.
+The model row compares the real-number model with those transistors, and
+the logic and flow rows come from Icarus and the OpenROAD flow of the
+sequencer. The datasheet (doc/datasheet.rst) gives every row and curve
+with the run that made it.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -94,16 +98,20 @@ such a mixed run "on the schematic", because two leaves have no layout.
 | read_energy | 300 fJ | 499 fJ | tt | missed, pending |
 | standby_current | 1 uA | 0.49 uA | fast | met |
 | sen_resolve_margin (own row): SEN width over resolve time from 1% | at least 3 | 3.49 | slow, -40 C, 1.0 V (worst of 20) | met, extracted core |
-| model_delay | 15% | none | tt | model not built, pending |
-| logic_bench, logic_reset | 0 | none | | logic bench not built, pending |
-| flow_setup_slack, flow_hold_slack, flow_violations | | none | | flow not built, pending |
+| model_delay: model against transistors at TMR 100% | 15% | 0.125% | tt | met, model against extracted core |
+| logic_bench: self-checking sequencer bench, 24 restores | 0 failures | 0 | Icarus | met, logic |
+| logic_reset: unknown or floating outputs after reset | 0 | 0 | Icarus | met, logic |
+| flow_setup_slack: routed, slow and fast, 5% derate | at least 0 ns | 6.63 ns | 10 ns clock | met, flow |
+| flow_hold_slack | at least 0 ns | 0.106 ns | 10 ns clock | met, flow |
+| flow_violations: detailed route | 0 | 0 | | met, flow |
 | core_redsa_reads (own row, drawn core): REDSA alone, both data | 0 reads | 0 | tt, slow, fast | met, extracted |
 | core_ctx_path (own row, drawn core): worst selected path | 3980 Ohm | 2843 Ohm | slow | met, extracted |
 | kit_rule_lu_b, kit_rule_wide_space (own rows, own script) | 0 | 0 | drawn GDS | met |
 
 DRC found no error and LVS matched for both drawn cells (redsa 450 um2,
-ctx_select 264 um2 in that run), and both planted faults (latch inputs
-swapped, one select gate left unconnected in the layout) were caught. The
+ctx_select 264 um2 in that run), and all four planted faults (latch inputs
+swapped, the SL return drawn at minimum width, done raised one context
+early, one select gate left unconnected in the layout) were caught. The
 worst read delay of each corner, over both temperature ends and both
 supply ends, is given in the next table, from the same run.
 
