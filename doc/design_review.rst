@@ -14,8 +14,7 @@ plan. They worked concrete cases by hand and reported the faults that they
 could show. A second reading of the plan and the specification added the
 last two cases of the table. Each case is listed below with its severity,
 the fix taken into the architecture, and the test or run that covers it.
-Where the cover arrives with a later part, the entry says so and the part
-stands in ``signoff/pending``.
+Every cover named below runs in CI or is a recorded run.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +79,9 @@ stands in ``signoff/pending``.
      - A shortened SEN cannot fail the model row.
      - major
      - The model fault slows the read instead.
-     - Comes with the real-number model (pending).
+     - Fault foot_minimum_width.patch fails read_delay in CI (1.102 ns at
+       slow); ``make model-fault`` shows model.delay_ns moving from 0.449
+       to 0.477 ns.
    * - R8
      - At 1.32 V the junction sees 0.7 to 0.9 V and keeps only a quarter
        to a third of TMR0.
@@ -94,14 +95,14 @@ stands in ``signoff/pending``.
      - The model's offset had no block simulation at its corner.
      - minor
      - The model bench runs the bisection at tt as well.
-     - Comes with the real-number model (pending).
+     - model bench in CI (model.offset_pct at tt, extracted core).
    * - R10
      - A context counter that wraps keeps reading after done.
      - minor
      - After done, sel is zero, start is low and done holds until rst_n.
      - The restore bench prints the supply current after done
-       (``idd_after_done_ua``). The logic bench comes with the model
-       (pending).
+       (``idd_after_done_ua``). The logic bench checks that nothing
+       moves for ten cycles after done (logic_bench, in CI).
    * - R11
      - An analog configuration without locked limits.
      - none
