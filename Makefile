@@ -2,16 +2,35 @@
 # Makefile  build, tests and sign-off of harrow-sense
 # ---------------------------------------------------------------------------
 
-PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 BUILD   := build
+VENV    := $(BUILD)/venv
+PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all osdi rtl layout layout-png tables pytest signoff test read clean \
-        energy-split offset-conditions offset-200 tmr50-mismatch crossings no-feedback \
-        delay-supply read-current restore-waves model-fault datasheet
+# signoff's command benches call python3, which must be the environment's
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export PDK  := ihp-sg13g2
 
-all: osdi rtl
+.PHONY: all venv osdi rtl layout layout-png tables wiring pytest signoff test read clean \
+        energy-split offset-conditions offset-200 offset-fast tmr50-mismatch done-sweep crossings no-feedback \
+        delay-supply read-current restore-waves sen-cut model-fault datasheet
+
+all: venv osdi rtl
+
+# ---------------------------------------------------------------------------
+# Python environment
+# ---------------------------------------------------------------------------
+# The system python may be externally managed (PEP 668), so every package
+# goes into a virtual environment of the project's own.
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check \
+	  pytest gdstk klayout numpy matplotlib
+	touch $@
 
 # ---------------------------------------------------------------------------
 # Junction model
@@ -42,14 +61,19 @@ $(BUILD)/rtl/restore_pair.vvp: rtl/restore_seq.sv benches/restore_pair.sv
 # Drawn core: redsa and ctx_select from their netlists, and their pictures
 # ---------------------------------------------------------------------------
 
-# The kit's PCells run in KLayout's Python module.
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(BUILD)/venv/bin/python)
+# The kit's PCells run in KLayout's Python module, which the environment holds.
 
-layout:
-	PDK=ihp-sg13g2 $(KLAYOUT_PYTHON) layout/draw_core.py
+layout: venv
+	$(PYTHON) layout/draw_core.py
 
 layout-png: layout
-	$(KLAYOUT_PYTHON) layout/plot_core.py
+	$(PYTHON) layout/plot_core.py
+
+# Wiring and pair couplings of the drawn cells, from their extracted netlists
+wiring: all layout
+	signoff extract --out $(BUILD)/wiring/extract --to $(BUILD)/wiring signoff/harrow_sense_core.toml
+	$(PYTHON) -m harrow_sense.wiring $(BUILD)/wiring/redsa.spice $(BUILD)/wiring/ctx_select.spice \
+	  | tee $(BUILD)/wiring/wiring.log
 
 # ---------------------------------------------------------------------------
 # Sizing tables
@@ -73,7 +97,7 @@ signoff: all layout
 
 test: pytest signoff
 
-read: all
+read: all layout
 	signoff sim -j $(JOBS) signoff/harrow_sense.toml restore delay --corner tt
 
 # ---------------------------------------------------------------------------
@@ -106,11 +130,33 @@ offset-200: all
 	mkdir -p $(RECORDS)
 	signoff sim -j $(JOBS) --schematic --out $(RECORDS)/offset_200 signoff/harrow_sense.toml offset --corner slow --samples 200 | tee $(RECORDS)/offset_200.log
 
-tmr50-mismatch: all
+# TMR 50% with 40 mismatch samples on the drawn core: at fast and sf, where
+# the junction bias leaves the least signal, and at fs, where the C-node
+# pull-down meets the output precharge at SEN's fall
+tmr50-mismatch: all layout
 	mkdir -p $(RECORDS)
-	for corner in fast sf; do \
-	  signoff sim -j $(JOBS) --schematic --out $(RECORDS)/tmr50_$$corner signoff/harrow_sense.toml tmr50 --corner $$corner --samples 40; \
+	for corner in fast sf fs; do \
+	  signoff sim -j $(JOBS) --out $(RECORDS)/tmr50_$$corner signoff/harrow_sense.toml tmr50 --corner $$corner --samples 40; \
 	done | tee $(RECORDS)/tmr50_mismatch.log
+
+# Offset with 40 mismatch samples at the fast corner, on the drawn core
+offset-fast: all layout
+	mkdir -p $(RECORDS)
+	signoff sim -j $(JOBS) --out $(RECORDS)/offset_fast signoff/harrow_sense.toml offset --corner fast \
+	  | tee $(RECORDS)/offset_fast.log
+
+# done's edges in reads 0.01% of R_P apart across the nominal trip point at
+# the slow corner, on the drawn core
+done-sweep: all layout
+	mkdir -p $(RECORDS)
+	signoff sim --out $(RECORDS)/done_trip signoff/harrow_sense.toml offset --corner slow --samples 0 \
+	  > $(RECORDS)/done_trip.log 2>&1 || { cat $(RECORDS)/done_trip.log; exit 1; }
+	trip=$$(sed -n 's/.*[ ,]offset_pct=\([-0-9.e]*\).*/\1/p' $(RECORDS)/done_trip.log | head -n 1); \
+	  [ -n "$$trip" ] || { echo "no offset_pct in $(RECORDS)/done_trip.log"; exit 1; }; \
+	  points=$$($(PYTHON) -c "print(','.join(f'{($$trip + 0.01 * step) / 100:.6f}' for step in range(-10, 11)))"); \
+	  echo "nominal trip point $$trip % of R_P"; \
+	  signoff sim -j $(JOBS) --out $(RECORDS)/done_sweep recorded/records.toml done_sweep --corner slow \
+	    --at d=$$points | tee $(RECORDS)/done_sweep.log
 
 crossings: all
 	mkdir -p $(RECORDS)
@@ -147,6 +193,14 @@ restore-waves: all layout
 	signoff sim -j $(JOBS) --out $(RECORDS)/restore_waves recorded/records.toml restore_waves \
 	  --corner tt > $(RECORDS)/restore_waves.log 2>&1; \
 	  status=$$?; cat $(RECORDS)/restore_waves.log; exit $$status
+
+# A 1% read whose SEN is cut short by START, at slow and at fs, -40 C,
+# 1.0 V, on the drawn core
+sen-cut: all layout
+	mkdir -p $(RECORDS)
+	signoff sim -j $(JOBS) --out $(RECORDS)/sen_cut recorded/records.toml sen_cut \
+	  --corner slow,fs --at temp=-40 --at vdd=1.0 > $(RECORDS)/sen_cut.log 2>&1; \
+	  status=$$?; cat $(RECORDS)/sen_cut.log; exit $$status
 
 # The model bench on the design and on a copy with the SL return drawn at
 # minimum width, with that copy's delay bench at the slow corner

@@ -55,7 +55,7 @@ xff ffq ffqn 0 q vdd vdd 0 sg13g2_dfrbp_1
 * A 20 ps step limit moved the resolve time at ss, -40 C, 1.0 V by 12 ps
 * of 2.44 ns against 5 ps, at under half the run time.
 .tran 5p 68n 0 20p
-.save v(vdd) v(xdut.sen) v(xdut.outp) v(xdut.outn)
+.save v(vdd) v(xdut.sen) v(xdut.outp) v(xdut.outn) v(q)
 
 .control
 run
@@ -64,12 +64,16 @@ let vmid = 0.5 * vsup
 let vlow = 0.1 * vsup
 
 * ---------------------------------------------------------------------------
-* Each read: SEN width, and time to the first output at 10% of VDD
+* Each read: SEN width, and time to the expected output at 10% of VDD
 * ---------------------------------------------------------------------------
-* A read that never resolves within SEN is given the whole width, so its
-* ratio is 1 and the row fails.
+* Read 1 must take OUTP low and set Q, read 2 OUTN low and clear Q. A read
+* that goes the other way, leaves Q wrong or never resolves within SEN is
+* given the whole width, so its ratio is 1 and the row fails. A read whose
+* other output falls first is also counted as a wrong way.
 let sen_ratio = 1e3
-let resolve_ns = 0
+let wrong_way = 0
+let resolve_1 = 0
+let resolve_2 = 0
 foreach k 1 2
   let sen_rise = -1
   let sen_fall = -1
@@ -79,23 +83,45 @@ foreach k 1 2
   let n_low = 1
   meas tran p_low when v(xdut.outp)=$&vlow fall=1 td=$&sen_rise
   meas tran n_low when v(xdut.outn)=$&vlow fall=1 td=$&sen_rise
-  let first = sen_fall
-  if (p_low gt sen_rise) & (p_low lt first)
-    let first = p_low
+  meas tran q_end find v(q) at=$&sen_fall
+  if $k eq 1
+    let mine = p_low
+    let other = n_low
+    let q_right = q_end gt vmid
+  else
+    let mine = n_low
+    let other = p_low
+    let q_right = q_end lt vmid
   end
-  if (n_low gt sen_rise) & (n_low lt first)
-    let first = n_low
+  let first = sen_fall
+  if (mine gt sen_rise) & (mine lt first)
+    let first = mine
+  end
+  if (other gt sen_rise) & (other lt first)
+    let first = sen_fall
+    let wrong_way = wrong_way + 1
+  end
+  if q_right eq 0
+    let first = sen_fall
   end
   let width = (sen_fall - sen_rise) * 1e9
   let resolve = (first - sen_rise) * 1e9
   let ratio = width / resolve
-  echo "read $k: SEN $&width ns, resolved after $&resolve ns"
+  echo "read $k: SEN $&width ns, resolved the expected way after $&resolve ns"
+  if $k eq 1
+    let resolve_1 = resolve
+  else
+    let resolve_2 = resolve
+  end
   if ratio lt sen_ratio
     let sen_ratio = ratio
   end
-  if resolve gt resolve_ns
-    let resolve_ns = resolve
-  end
 end
-print sen_ratio resolve_ns
+let resolve_ns = resolve_1
+let resolve_ratio = resolve_1 / resolve_2
+if resolve_2 gt resolve_1
+  let resolve_ns = resolve_2
+  let resolve_ratio = resolve_2 / resolve_1
+end
+print sen_ratio resolve_ns resolve_ratio wrong_way
 .endc

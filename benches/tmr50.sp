@@ -64,8 +64,10 @@ let v90 = 0.9 * vsup
 let lo = 0.1 * vsup
 let hi = 0.9 * vsup
 
-* Each read: outputs just before SEN falls, Q 5 ns later
+* Each read: outputs just before SEN falls, Q and the precharged outputs
+* 5 ns later, well before the next read
 let errors = 0
+let unrecovered = 0
 foreach k 1 2 3 4
   let expect = ($k eq 1) + ($k eq 3)
   meas tran sen_fall when v(xdut.sen)=$&v90 fall=$k
@@ -73,10 +75,13 @@ foreach k 1 2 3 4
   meas tran outp_end find v(xdut.outp) at=$&sen_fall
   meas tran outn_end find v(xdut.outn) at=$&sen_fall
   meas tran q_end find v(q) at=$&after
+  meas tran outp_next find v(xdut.outp) at=$&after
+  meas tran outn_next find v(xdut.outn) at=$&after
   let resolved = ((outp_end lt lo) & (outn_end gt hi)) | ((outn_end lt lo) & (outp_end gt hi))
   let bit = q_end gt (vsup / 2)
   let errors = errors + (1 - resolved) + (bit ne expect)
+  let unrecovered = unrecovered + ((outp_next lt hi) | (outn_next lt hi))
   echo "read $k: expected $&expect, Q $&bit, resolved $&resolved"
 end
-print errors
+print errors unrecovered
 .endc

@@ -226,3 +226,79 @@ below with the fix and the cover.
      - note
      - None now.
      - None.
+
+
+3 Review of the fast end of the read and the single-edge timer
+==============================================================
+
+The fast end of the read, the behaviour of a read still undecided when SEN
+falls, the timer that starves only its timing edge (then described as
+three stages), and the energy budget by block (README, Section 2) were
+read before they were built by one reviewer who had only the
+specification and that description. The
+reviewer worked by reading and hand calculation. Its cases are listed
+below with the fix taken and the cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - F1
+     - The description gave the transmission gate from SEN to read no
+       control, so the read pull-down would fight SEN's driver through it
+       from done's rise to SEN's fall, about 60 uA at tt for 0.15 um and
+       0.25 pJ over a 10 ns START at ss, 125 C, 1.0 V.
+     - blocker (description)
+     - None in the circuit: done and busy already turn the gate off as
+       done pulls read low. The description now says so.
+     - Row read_energy at tt, extracted. The standby bench and the energy
+       split show no current between the end of the read and SEN's fall.
+   * - F2
+     - With 0.3 um pull-ups against the same series pull-downs, done's
+       trip point for a dip of both outputs would rise to about half of
+       VDD, so done could end a slow read before it decides, which moves
+       the offset.
+     - major
+     - None needed in the end. The faster end of the read was built in a
+       first version with pull-ups and series pull-downs both doubled,
+       which keeps the former trip point. It saved nothing (harrow-sense
+       failures, Section 1.17), so done keeps its former weak NAND.
+     - Row offset_sigma at the slow corner, extracted. The sweep of 0.01%
+       steps across the trip point with done's edges counted (case C4) is
+       a recorded run (harrow-sense recorded runs).
+   * - F3
+     - A slow rise of hold turns a threshold mismatch of the A-node
+       precharge pair into a skew of the release, estimated at 2% of R_P
+       for 150 ps.
+     - minor
+     - None. The release edges are those of the design whose offset the
+       CI row measured. A sharper release was not tried.
+     - Row offset_sigma at the slow corner, extracted.
+   * - F4
+     - A long NMOS in the squaring inverter makes its reset slow, so a
+       START that rises again soon after a long one gets a short SEN.
+     - minor
+     - Only the squaring inverter's PMOS is long. Its NMOS is of minimum
+       length.
+     - Structure of sen_timer.spice; the restore bench runs back-to-back
+       contexts at every corner.
+   * - F5
+     - Q can move up to 0.5 ns after SEN falls on a late read, which could
+       race a capture edge that comes with START's fall.
+     - minor (description)
+     - None. The capture flop samples at the end of the cycle after
+       START's, at least 10 ns after SEN falls. The description now says
+       so.
+     - restore bench at every corner.
+
+The reviewer found the standby state, the order of the recharge against
+the opening of the bit-line path, the crowbar of the starved stages, the
+first read after wake-up and the sum of the budget sound. It also noted
+that the REDSA's 170 fJ holds only while read stays high for less than
+about 0.5 ns at tt, because the two junctions draw about 27 fJ for every
+100 ps. The energy split records that window.

@@ -293,22 +293,27 @@ PHASES = {"pre": "select and\nprecharge", "dec": "decision", "end": "end of\nrea
 
 
 def energy_split(run):
-    """Energy in fJ by block and phase, scaled by the run's own totals."""
+    """Energy in fJ by block and phase of the costlier read, scaled by the
+    run's own totals."""
     log_path = Path(run) / "spec" / "energy_split" / "tt" / "run.log"
     figures = parse_figures(read_text(log_path, "energy split"))
 
     def get(name):
         return one_figure(figures, name, str(log_path))
 
-    scales = [get(f"{block}_fj") / get(f"q_{short}") for short, block in BLOCKS.items()]
+    totals = [get(f"total_{read}_fj") for read in (0, 1)]
+    if not math.isclose(max(totals), get("total_fj"), rel_tol=1e-6):
+        raise DatasheetError(f"{log_path}: total_fj is not the costlier read")
+    read = totals.index(max(totals))
+    scales = [get(f"{block}_{read}_fj") / get(f"q_{short}_{read}") for short, block in BLOCKS.items()]
     if not all(math.isclose(scale, scales[0], rel_tol=1e-3) for scale in scales) or scales[0] >= 0:
         raise DatasheetError(f"{log_path}: the block energies do not follow one supply")
-    table = {block: {phase: get(f"q_{short}_{phase}") * scales[0] for phase in PHASES}
+    table = {block: {phase: get(f"q_{short}_{read}_{phase}") * scales[0] for phase in PHASES}
              for short, block in BLOCKS.items()}
     for block, phases in table.items():
-        if not math.isclose(sum(phases.values()), get(f"{block}_fj"), rel_tol=0.02, abs_tol=0.5):
+        if not math.isclose(sum(phases.values()), get(f"{block}_{read}_fj"), rel_tol=0.02, abs_tol=0.5):
             raise DatasheetError(f"{log_path}: the phases of {block} do not add up to its total")
-    if not math.isclose(sum(get(f"{block}_fj") for block in BLOCKS.values()), get("total_fj"),
+    if not math.isclose(sum(get(f"{block}_{read}_fj") for block in BLOCKS.values()), get("total_fj"),
                         rel_tol=1e-3):
         raise DatasheetError(f"{log_path}: the blocks do not add up to total_fj")
     return table, get("total_fj")

@@ -26,5 +26,8 @@ xwsl  SL  VSS cparasitic c=10f
 xwsen sen VSS cparasitic c=5f
 xwop  outp VSS cparasitic c=1f
 xwon  outn VSS cparasitic c=1f
+* Q drives the route to the capture flop outside the IP, about 50 um of
+* Metal2.
+xwq   Q    VSS cparasitic c=5f
 
 .ends harrow_sense

@@ -205,24 +205,40 @@ def test_offset_samples_checked_against_the_row(tmp_path):
         datasheet.offset_samples(tmp_path / "garbled", 3)
 
 
-def test_energy_split_scaled_by_the_run(tmp_path):
+def write_energy_split(folder, charges, cheaper=0.5):
+    """Read 1 as given, read 0 the same charges scaled by cheaper."""
+    lines = []
+    totals = []
+    for read, factor in ((0, cheaper), (1, 1.0)):
+        total = 0.0
+        for short, phases in charges.items():
+            phases = [factor * value for value in phases]
+            lines.append(f"q_{short}_{read} = {sum(phases)}")
+            lines += [f"q_{short}_{read}_{phase} = {value}" for phase, value in zip(datasheet.PHASES, phases)]
+            lines.append(f"{datasheet.BLOCKS[short]}_{read}_fj = {-1.2e15 * sum(phases)}")
+            total += -1.2e15 * sum(phases)
+        lines.append(f"total_{read}_fj = {total}")
+        totals.append(total)
+    lines.append(f"total_fj = {max(totals)}")
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    return lines
+
+
+@pytest.mark.parametrize("cheaper", [0.5, 2.0])
+def test_energy_split_scaled_by_the_run(tmp_path, cheaper):
     folder = tmp_path / "spec" / "energy_split" / "tt"
     folder.mkdir(parents=True)
     charges = {"sa": (-1e-14, -2e-14, -3e-14, -4e-14), "sel": (-1e-15, 0.0, 0.0, 0.0),
                "tim": (0.0, -1e-15, 0.0, 0.0), "lat": (0.0, 0.0, -1e-15, 0.0)}
-    lines = []
-    for short, phases in charges.items():
-        lines.append(f"q_{short} = {sum(phases)}")
-        lines += [f"q_{short}_{phase} = {value}" for phase, value in zip(datasheet.PHASES, phases)]
-        lines.append(f"{datasheet.BLOCKS[short]}_fj = {-1.2e15 * sum(phases)}")
-    lines.append(f"total_fj = {-1.2e15 * sum(sum(phases) for phases in charges.values())}")
-    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    lines = write_energy_split(folder, charges, cheaper)
     table, total = datasheet.energy_split(tmp_path)
-    assert table["redsa"]["dec"] == pytest.approx(24.0)
-    assert table["sen_timer"]["dec"] == pytest.approx(1.2)
-    assert total == pytest.approx(123.6)
+    worse = max(1.0, cheaper)
+    assert table["redsa"]["dec"] == pytest.approx(24.0 * worse)
+    assert table["sen_timer"]["dec"] == pytest.approx(1.2 * worse)
+    assert total == pytest.approx(123.6 * worse)
 
-    (folder / "run.log").write_text("\n".join(line for line in lines if not line.startswith("q_sa_end")))
+    read = 1 if cheaper < 1 else 0
+    (folder / "run.log").write_text("\n".join(line for line in lines if not line.startswith(f"q_sa_{read}_end")))
     with pytest.raises(DatasheetError):
         datasheet.energy_split(tmp_path)
 

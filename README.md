@@ -42,34 +42,73 @@ A read runs in three steps, all inside the REDSA.
 1. SEN rises and the net read follows it through a transmission gate. The
    read switches close, and the bit lines charge from VDD through the
    A-node precharge devices and the clamps until the clamp current equals
-   the junction current (0.21 V at ss, -40 C, 1.0 V up to 0.45 V at ff,
-   -40 C, 1.32 V, the peak junction bias that the delay bench printed in the
-   CI run of Section 3, with the extracted core).
+   the junction current.
 2. Two slow inverters after read, hold releases the A nodes, which
    discharge at the two junction currents. The inverters, the crossed
    evaluation devices, the feedback pair PM4/PM5 and the latch resolve the
    difference as in "A Reliability-Enhanced Differential Sensing Amplifier
    for Hybrid CMOS/MTJ Logic Circuits" (Sections 2 and 3).
 3. When one output falls, done (a NAND of the outputs with weak pull-ups)
-   pulls read low, which opens the bit-line path, and two inverters later
-   hold lets the A nodes recharge. The C node under the low output is pulled
-   to VSS, so the latch holds its low output statically until SEN falls.
+   opens the transmission gate and pulls read low, which opens the
+   bit-line path, and two inverters later hold lets the A nodes recharge.
+   The C node under the low output is pulled to VSS, so the latch holds its
+   low output statically until SEN falls.
 
-Nothing after the decision discharges the lines or leaves an inverter in its
-switching region, so a long SEN pulse costs only leakage. The pulse is set
-by the starved chain of sen_timer and must last three times the resolve time
-from a 1% junction difference (row sen_resolve_margin). Where the chain is
-slowest (ss, 125 C, 1.0 V) it outlasts a 10 ns START, which then ends the
-pulse. The output latch sees each REDSA output on one inverter and one PMOS
-gate, whatever it holds, and Q rises one gate after OUTP falls.
+Most of a read's charge goes into nodes that swing on every read: both A
+nodes fall to about a third of VDD before the decision and are recharged
+after it, and the clamps' inverted channels swing with them. The clamps,
+inverters and latch devices are therefore sized for the compact drawing
+rather than for a wired one. A faster end of the read, with done and the
+read pull-down twice as strong, was measured to save nothing, because both
+A nodes have already fallen when the first output falls (harrow-sense
+failures, Section 1.17).
+
+Nothing after the end of the read discharges the lines or leaves an
+inverter in its switching region, so a long SEN pulse costs only leakage.
+The pulse is set by the starved chain of sen_timer and must last three
+times the resolve time from a 1% junction difference (row
+sen_resolve_margin). A read still undecided when SEN falls has no specified
+value. The precharge and the latch then race, the outputs may still part
+and move Q up to about half a nanosecond after SEN falls, and every bench
+counts such a read as an error because its outputs are not beyond 10% and
+90% of VDD when SEN falls. The capture flop samples Q at the end of the
+cycle after the one in which START is high, at least 10 ns after SEN
+falls, and the model drives Q unknown. The output latch sees each REDSA
+output on one inverter and one PMOS gate, whatever it holds, and Q rises
+one gate after OUTP falls.
+
+The timer starves only the edge that times the pulse. START's rise runs
+through one starved inverter, whose output rises through a long PMOS, and
+START's fall resets it through a device of minimum length. A long starving
+device on the reset side, as in the former chain of three stages, adds its
+channel charge to every node on every read and slows the reset. The slow
+edge rises into an inverter whose NMOS is long and narrow, so that it
+passes the threshold with little crowbar current, while its PMOS is of
+minimum length for a fast reset. SEN is START and not the delayed START.
+Where the chain is slowest (ss, 125 C, 1.0 V) it outlasts a 10 ns START,
+which then ends the pulse.
+
+The read energy is budgeted by block at tt, 1.2 V, on the extracted core,
+with each leaf on a supply of its own over a read of a 1 and a read of a
+0, the worse kept. The budget is given in the table below.
+
+| Block | Budget (fJ) |
+|---|---|
+| redsa, with junction and bit-line charge | 170 |
+| sen_timer, with its input buffer and the SEN and read drive | 60 |
+| ctx_select, the two contexts that change | 22 |
+| out_latch, with the rise of Q | 18 |
+| design target (specification limit 300 fJ) | 270 |
 
 This operation replaced a first cut in which the clamps charged the bit
 lines, SL and the fourteen unselected junction tops to about 0.94 V between
 reads, which cost about 150 fJ a read, and in which the floating C nodes
 and the NAND output latch made each read lean on the one before
-(harrow-sense failures, Sections 1.2 and 1.5 to 1.7). The change was read by two
-reviewers who had only the specification and its description; their cases
-are in harrow-sense design review, Section 2.
+(harrow-sense failures, Sections 1.2 and 1.5 to 1.7). That change was read
+by two reviewers who had only the specification and its description. The
+fast end of the read, the undecided read and the timer's single starved
+edge were read by a third before they were built. Their cases are in
+harrow-sense design review, Sections 2 and 3.
 
 ## 3 Results
 
