@@ -13,7 +13,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK  := ihp-sg13g2
 
 .PHONY: all venv osdi rtl layout layout-png tables wiring pytest signoff test read clean \
-        energy-split offset-conditions offset-200 offset-fast tmr50-mismatch done-sweep crossings no-feedback \
+        energy-split offset-conditions offset-200 offset-fast offset-nominal tmr50-mismatch done-sweep crossings no-feedback \
         delay-supply read-current restore-waves sen-cut model-fault datasheet
 
 all: venv osdi rtl
@@ -144,6 +144,13 @@ offset-fast: all layout
 	mkdir -p $(RECORDS)
 	signoff sim -j $(JOBS) --out $(RECORDS)/offset_fast signoff/harrow_sense.toml offset --corner fast \
 	  | tee $(RECORDS)/offset_fast.log
+
+# Offset without mismatch at the five corners, on the drawn core
+offset-nominal: all layout
+	mkdir -p $(RECORDS)
+	signoff sim -j $(JOBS) --out $(RECORDS)/offset_nominal signoff/harrow_sense.toml offset \
+	  --corner tt,slow,fast,sf,fs --samples 0 > $(RECORDS)/offset_nominal.log 2>&1; \
+	  status=$$?; cat $(RECORDS)/offset_nominal.log; exit $$status
 
 # done's edges in reads 0.01% of R_P apart across the nominal trip point at
 # the slow corner, on the drawn core

@@ -481,7 +481,7 @@ def plot_tmr50(outcomes, path, footers):
     plt = pyplot()
     from matplotlib.colors import ListedColormap
     codes = {"right": 0, "wrong": 1, "unresolved": 2}
-    figure, axes = plt.subplots(len(outcomes), 1, figsize=(6.4, 3.2))
+    figure, axes = plt.subplots(len(outcomes), 1, figsize=(6.4, 1.2 + 1.0 * len(outcomes)))
     for axis, (corner, reads) in zip(axes, outcomes.items()):
         grid = [[codes[run[read]] for run in reads] for read in range(4)]
         axis.imshow(grid, cmap=ListedColormap(["#cfe8cf", "tab:red", "black"]), vmin=0, vmax=2,
@@ -599,14 +599,14 @@ def plot_error_estimate(curves, path, footer):
 ESTIMATE_TMRS = (0.10, 0.50, 1.00, 1.50)
 
 
-def error_cases(ci_offsets, offsets_200, slow_bias, fast_bias):
+def error_cases(ci_offsets, offsets_200, fast_offsets, slow_bias, fast_bias):
     """The cases of the estimate: (label, bias V, temperature C, offsets, kind)."""
     return [
         ("40 samples extracted, normal, slow corner bias", slow_bias, -40.0, ci_offsets, "normal"),
         ("200 samples schematic, normal, slow corner bias", slow_bias, -40.0, offsets_200, "normal"),
         ("200 samples schematic, counted, slow corner bias", slow_bias, -40.0, offsets_200, "count"),
-        ("40 samples extracted, normal, fast corner bias and 125 C", fast_bias, 125.0, ci_offsets,
-         "normal"),
+        ("40 samples extracted at the fast corner, normal, its bias and 125 C", fast_bias, 125.0,
+         fast_offsets, "normal"),
     ]
 
 
@@ -1031,7 +1031,7 @@ def build(signoff_run, ci_label, records, doc):
 
     # TMR 50% with mismatch
     outcomes, footers = {}, []
-    for corner in ("fast", "sf"):
+    for corner in ("fast", "sf", "fs"):
         run = records / f"tmr50_{corner}"
         outcomes[corner] = tmr50_reads(run, corner)
         footers.append(footer_of("make tmr50-mismatch", run, netlist_source(run)))
@@ -1067,7 +1067,8 @@ def build(signoff_run, ci_label, records, doc):
     # Sensing error estimate
     biases = {"slow": delay_bias(ci_run, "slow", -40.0, 1.0),
               "fast": delay_bias(ci_run, "fast", 125.0, 1.32)}
-    cases = error_cases(offsets_ci, offsets_200, biases["slow"], biases["fast"])
+    offsets_fast = offset_samples(records / "offset_fast", 40)
+    cases = error_cases(offsets_ci, offsets_200, offsets_fast, biases["slow"], biases["fast"])
     grid = error_estimate.tmr_grid()
     styles = (("-", "tab:red"), ("--", "tab:blue"), ("o", "tab:blue"), ("-", "tab:orange"))
     curves = []

@@ -104,9 +104,9 @@ XNM6 SL   VDD  VSS  VSS sg13_lv_nmos w=8u   l=0.13u ng=4 ad=1.52p  as=2.12p  pd=
 * early while the feedback still holds the slower one above it. With 2 um
 * pull-ups the sizing tables at VDS = VDD/2 put the trip at 0.51 V at ss,
 * -40 C, 1.0 V, 0.65 V at tt and 0.75 V at ff. At ss VDD is below
-* Vtn + |Vtp|, both devices are in weak inversion at the trip and the
-* ratio gains little, so 4 um mainly drives the wired B nodes faster. It
-* took 50 ps off the extracted read at ss, -40 C, 1.0 V.
+* Vtn + |Vtp|, both devices are in weak inversion at the trip and a wider
+* pull-up gains little there. 4 um served only to drive the long B-node
+* wires of the former drawing.
 XPI0 bp   ap   VDD  VDD sg13_lv_pmos w=2u   l=0.13u ng=2 ad=0.38p  as=0.68p  pd=2.76u ps=5.36u
 XNI0 bp   ap   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
 XPI1 bn   an   VDD  VDD sg13_lv_pmos w=2u   l=0.13u ng=2 ad=0.38p  as=0.68p  pd=2.76u ps=5.36u
@@ -118,7 +118,7 @@ XNI1 bn   an   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p  as=0.17p  pd=
 * Crossed: the faster side's inverter pulls the slower side's output low.
 * At 2 um, as the faster inverter output passed half of VDD in the delay
 * bench at ss, -40 C, 1.0 V, NM2 carried 1.4 uA/um (gm/ID 26 /V in the ss
-* table, weak inversion). 3 um took 25 ps off the extracted read there.
+* table, weak inversion).
 XNM2 cp   bn   VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=2 ad=0.38p  as=0.68p  pd=2.76u ps=5.36u
 XNM3 cn   bp   VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=2 ad=0.38p  as=0.68p  pd=2.76u ps=5.36u
 
