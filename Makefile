@@ -103,10 +103,10 @@ read: all layout
 # ---------------------------------------------------------------------------
 # Recorded runs (outside CI, results in harrow-sense recorded runs)
 # ---------------------------------------------------------------------------
-# offset-conditions, offset-200, tmr50-mismatch, crossings and no-feedback
-# simulate the schematic with estimated wire loads, so that they need no
-# layout and compare with each other. The others take redsa and ctx_select
-# from the drawn core.
+# offset-conditions, offset-200, crossings and no-feedback simulate the
+# schematic with estimated wire loads, so that they need no layout and
+# compare with each other. The others take redsa and ctx_select from the
+# drawn core.
 
 RECORDS := $(BUILD)/recorded
 

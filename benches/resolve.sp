@@ -64,12 +64,12 @@ let vmid = 0.5 * vsup
 let vlow = 0.1 * vsup
 
 * ---------------------------------------------------------------------------
-* Each read: SEN width, and time to the expected output at 10% of VDD
+* Each read: SEN width, time to the first output at 10% of VDD, and way
 * ---------------------------------------------------------------------------
-* Read 1 must take OUTP low and set Q, read 2 OUTN low and clear Q. A read
-* that goes the other way, leaves Q wrong or never resolves within SEN is
-* given the whole width, so its ratio is 1 and the row fails. A read whose
-* other output falls first is also counted as a wrong way.
+* A read that never resolves within SEN is given the whole width, so its
+* ratio is 1 and the row fails. Read 1 must take OUTP low and set Q, read 2
+* OUTN low and clear Q; a read whose other output falls first, or that
+* leaves Q wrong at SEN's fall, is counted in wrong_way.
 let sen_ratio = 1e3
 let wrong_way = 0
 let resolve_1 = 0
@@ -94,20 +94,22 @@ foreach k 1 2
     let q_right = q_end lt vmid
   end
   let first = sen_fall
+  let went_right = 0
   if (mine gt sen_rise) & (mine lt first)
     let first = mine
+    let went_right = 1
   end
   if (other gt sen_rise) & (other lt first)
-    let first = sen_fall
-    let wrong_way = wrong_way + 1
+    let first = other
+    let went_right = 0
   end
-  if q_right eq 0
-    let first = sen_fall
+  if (went_right eq 0) | (q_right eq 0)
+    let wrong_way = wrong_way + 1
   end
   let width = (sen_fall - sen_rise) * 1e9
   let resolve = (first - sen_rise) * 1e9
   let ratio = width / resolve
-  echo "read $k: SEN $&width ns, resolved the expected way after $&resolve ns"
+  echo "read $k: SEN $&width ns, resolved after $&resolve ns, expected way $&went_right, Q right $&q_right"
   if $k eq 1
     let resolve_1 = resolve
   else

@@ -481,15 +481,16 @@ against the netlists.
      - none
    * - redsa
      - NM0, NM1
-     - 2 / 0.13 (ng = 2)
-     - latch NMOS; their threshold mismatch sets part of the core offset
-     - 28 uA/um, gm/ID 9.6 /V and Vov 205 mV in the ss table
+     - 3 / 0.13 (ng = 2)
+     - latch NMOS; their threshold mismatch sets part of the core offset,
+       and 3 um took 15 ps off the extracted read at ss, -40 C, 1.0 V
+     - 28 uA/um, gm/ID 9.6 /V and Vov 205 mV at 2 um in the ss table
    * - redsa
      - PM2, PM3
      - 0.5 / 0.13
      - output precharge, small because the outputs see only the latch
-     - low output back at 90% of VDD 0.47 ns after SEN falls (ss, -40 C,
-       1.0 V)
+     - low output back at 90% of VDD 1.6 ns after a cut SEN falls (fs,
+       -40 C, 1.0 V, make sen-cut, extracted)
    * - redsa
      - PM6, PM7
      - 1 / 0.13
@@ -504,12 +505,11 @@ against the netlists.
      - none
    * - redsa
      - NM4, NM5
-     - 2 / 0.25
-     - clamps with gates at VDD; their inverted channel swings with the
-       A and k nodes on every read, so they are kept short
-     - 4 um by 0.5 um cost about 16 fJ more at tt, with an offset sigma
-       of 6.5% against 5.9% of R_P at the slow corner (schematic, 20
-       samples)
+     - 4 / 0.5 (ng = 2)
+     - clamps with gates at VDD, long and wide because their threshold
+       mismatch maps onto the junction current
+     - 11 and 13 uA/um, gm/ID 11 and 10 /V, Vov 160 and 180 mV in the ss
+       table at L = 0.5 um
    * - redsa
      - NM6
      - 8 / 0.13 (ng = 4)
@@ -519,9 +519,11 @@ against the netlists.
        1.0 V
    * - redsa
      - PI0, PI1
-     - 2 / 0.13 (ng = 2)
-     - inverter pull-ups; a high trip point reads the faster A node early
-     - trip at 0.51 V (ss), 0.65 V (tt) and 0.75 V (ff)
+     - 4 / 0.13 (ng = 2)
+     - inverter pull-ups; a high trip point reads the faster A node early,
+       and 4 um drives the wired B nodes faster
+     - trip at 0.51 V (ss), 0.65 V (tt) and 0.75 V (ff) with 2 um; 4 um
+       took 50 ps off the extracted read
    * - redsa
      - NI0, NI1
      - 0.5 / 0.13
@@ -529,9 +531,9 @@ against the netlists.
      - none
    * - redsa
      - NM2, NM3
-     - 2 / 0.13 (ng = 2)
-     - evaluation devices
-     - 1.4 uA/um and gm/ID 26 /V in the ss table, weak inversion
+     - 3 / 0.13 (ng = 2)
+     - evaluation devices; 3 um took 25 ps off the extracted read
+     - 1.4 uA/um and gm/ID 26 /V at 2 um in the ss table, weak inversion
    * - redsa
      - NM8, NM9
      - 2 / 0.13
@@ -574,10 +576,10 @@ against the netlists.
      - none
    * - redsa
      - NT0, PT0
-     - 1 / 0.13
+     - 2 / 0.13
      - transmission gate from SEN to read, not in the paper
-     - against 2 um, about 10 fJ less at tt (schematic), in SEN's drive
-       and the bit-line charge before the release
+     - read 0.11 ns after SEN at 1 um and 0.08 ns at 2 um (extracted, ss,
+       -40 C, 1.0 V)
    * - redsa
      - NT1
      - 0.5 / 0.13
@@ -647,26 +649,33 @@ against the netlists.
      - input buffer, NMOS
      - none
    * - sen_timer
-     - PD1, ND1
+     - PD1-3, ND1-3
      - 0.15 / 0.13
-     - switch and reset device of the starved stage
+     - switches of the starved stages
      - none
    * - sen_timer
-     - SP1
-     - 0.15 / 12
-     - starving PMOS on the output side of its switch, gate on VSS, no
-       bias branch and no static current; only the timing edge is starved
-     - SEN about 7.3 ns at ss, -40 C, 1.0 V (schematic)
+     - SP1, SP3, SN1-3
+     - 0.15 / 2.9
+     - starving devices on the output side of the switches, gates on the
+       rails, no bias branch and no static current
+     - 6.5 uA/um for the PMOS against 39 uA/um for the NMOS at
+       L = 2.9 um in the ss table
    * - sen_timer
-     - PQ0
+     - SP2
+     - 0.15 / 4.5
+     - starving PMOS of the second stage, longer so that SEN lasts three
+       resolve times on the extracted core
+     - at L = 2.9 um the d2 rise took 3.6 ns of a 5.8 ns pulse; at 4.5 um
+       SEN lasts about 8.6 ns (ss, -40 C, 1.0 V)
+   * - sen_timer
+     - PR0, NR0, NR1
      - 0.15 / 0.13
-     - squaring inverter PMOS, short for a fast reset
+     - edge restore inverters
      - none
    * - sen_timer
-     - NQ0
-     - 0.15 / 2
-     - squaring inverter NMOS, long to limit the crowbar current on the
-       slow rise of d1
+     - PR1
+     - 0.3 / 0.13
+     - edge restore, second inverter PMOS
      - none
    * - sen_timer
      - PF0, PF1, NF0, NF1
@@ -686,13 +695,13 @@ against the netlists.
      - 170 uA/um in the ss table
    * - out_latch
      - PS, PR
-     - 0.6 / 0.13
-     - input inverters, PMOS
+     - 1.2 / 0.13
+     - input inverters, PMOS, doubled with the NMOS to keep the threshold
      - threshold 0.49 V at ss, -40 C, 1.0 V; the losing output dips to
-       0.53 to 0.55 V from a 1% input
+       0.53 to 0.55 V from a 1% input; 25 ps off the extracted read
    * - out_latch
      - NS, NR
-     - 0.5 / 0.13
+     - 1 / 0.13
      - input inverters, NMOS, keep the threshold under half of VDD
      - as for PS
    * - out_latch

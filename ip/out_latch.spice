@@ -16,13 +16,14 @@
 * The NMOS keeps the threshold under half of VDD, below the dip of the
 * losing output. The PMOS sets how fast Q falls after OUTN. The sizing
 * tables at VDS = VDD/2 put the threshold at 0.49 V at ss, -40 C, 1.0 V.
-* Both devices at twice these widths keep the threshold and took 25 ps off
-* the read on the former drawing, for about 6 fJ a read that the compact
-* drawing no longer needs to spend.
-XPS  set_in   OUTP VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XNS  set_in   OUTP VSS VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
-XPR  reset_in OUTN VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XNR  reset_in OUTN VSS VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
+* From a 1% input the resolve bench at that corner takes the losing output
+* down to 0.53 to 0.55 V, only 40 to 50 mV above it, so both devices were
+* doubled from 0.6 and 0.5 um together, which keeps the threshold. That
+* took 25 ps off the extracted read at ss, -40 C, 1.0 V.
+XPS  set_in   OUTP VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XNS  set_in   OUTP VSS VSS sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
+XPR  reset_in OUTN VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XNR  reset_in OUTN VSS VSS sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
 
 * ---------------------------------------------------------------------------
 * Set and reset drivers

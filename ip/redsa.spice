@@ -11,10 +11,10 @@ XPM0 OUTP OUTN VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=
 XPM1 OUTN OUTP VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
 * NMOS threshold mismatch sets part of the core offset. At 2 um, as OUTP
 * passed half of VDD in the delay bench at ss, -40 C, 1.0 V, NM0 ran at
-* 28 uA/um (gm/ID 9.6 /V, Vov 205 mV in the ss table). The 3 um that the
-* former drawing's wiring needed cost about 5 fJ a read.
-XNM0 OUTP OUTN cp   VSS sg13_lv_nmos w=2u   l=0.13u ng=2 ad=0.38p  as=0.68p  pd=2.76u ps=5.36u
-XNM1 OUTN OUTP cn   VSS sg13_lv_nmos w=2u   l=0.13u ng=2 ad=0.38p  as=0.68p  pd=2.76u ps=5.36u
+* 28 uA/um (gm/ID 9.6 /V, Vov 205 mV in the ss table). 3 um took 15 ps
+* off the extracted read there.
+XNM0 OUTP OUTN cp   VSS sg13_lv_nmos w=3u   l=0.13u ng=2 ad=0.57p  as=1.02p  pd=3.76u ps=7.36u
+XNM1 OUTN OUTP cn   VSS sg13_lv_nmos w=3u   l=0.13u ng=2 ad=0.57p  as=1.02p  pd=3.76u ps=7.36u
 
 * ---------------------------------------------------------------------------
 * Read control
@@ -28,17 +28,16 @@ XNM1 OUTN OUTP cn   VSS sg13_lv_nmos w=2u   l=0.13u ng=2 ad=0.38p  as=0.68p  pd=
 * recharge. The bit-line path is always open before the precharge turns
 * on, and no inverter is left in its switching region after the decision.
 * weak pull-ups make done slow, so a short dip of both outputs ends no read.
-* The gate from SEN to read is 1 um. Against 2 um it saved about 10 fJ a
-* read at tt on the schematic, in SEN's drive and in the bit-line charge
-* before the release, which it delays.
+* The gate from SEN to read is 2 um: at 1 um read rose 0.11 ns after SEN
+* on the extracted layout at ss, -40 C, 1.0 V, at 2 um 0.08 ns.
 XPD0 done OUTP VDD  VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XPD1 done OUTN VDD  VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XND0 done OUTP nd   VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
 XND1 nd   OUTN VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
 XPK0 busy done VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XNK0 busy done VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XNT0 read busy SEN  VSS sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
-XPT0 read done SEN  VDD sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
+XNT0 read busy SEN  VSS sg13_lv_nmos w=2u    l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
+XPT0 read done SEN  VDD sg13_lv_pmos w=2u    l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
 XNT1 read done VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
 * A late release lets the bit lines settle. On the schematic, L = 0.26 um
 * took the offset sigma at the slow corner from about 7.8% to 6.6% of R_P
@@ -54,9 +53,12 @@ XNL1 hold readb VSS VSS sg13_lv_nmos w=0.15u l=0.2u  ng=1 ad=0.051p as=0.051p pd
 * ---------------------------------------------------------------------------
 * Precharge
 * ---------------------------------------------------------------------------
-* Small on the outputs, which see only the latch. The low output is back
-* at 90% of VDD 0.47 ns after SEN falls in the delay bench at ss, -40 C,
-* 1.0 V.
+* Small on the outputs, which see only the latch. They do not end an
+* undecided read: with SEN cut to 1.3 ns on a 1% read at ss, -40 C, 1.0 V
+* (make sen-cut, extracted core) the outputs were at 0.41 and 0.54 V when
+* SEN fell, Q last moved 0.48 ns later and both outputs were back at 90%
+* of VDD 1.7 ns after the fall. At fs, -40 C, 1.0 V that read had
+* resolved and the low output was back 1.6 ns after the fall.
 XPM2 OUTP SEN  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
 XPM3 OUTN SEN  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
 * A nodes also feed the bit-line charge until hold rises. In the delay
@@ -72,24 +74,19 @@ XPM11 cn  SEN  VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=
 * ---------------------------------------------------------------------------
 * Discharge branches
 * ---------------------------------------------------------------------------
-* Clamp gates sit at VDD. Their inverted channel hangs on the A and k
-* nodes, which swing about 0.7 V on every read, so the channel charge is
-* paid each read: 4 um by 0.5 um cost about 16 fJ more than 2 um by
-* 0.25 um at tt, with the same W/L and bit-line level. Their threshold
-* mismatch maps onto the junction current, but the smaller pair left the
-* offset sigma at the slow corner at 5.9% against 6.5% over the same 20
-* samples on the schematic, since the select and read switches dominate
-* the series share.
-XNM4 ap   VDD  kp   VSS sg13_lv_nmos w=2u   l=0.25u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
-XNM5 an   VDD  kn   VSS sg13_lv_nmos w=2u   l=0.25u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
+* Clamp gates sit at VDD. Long and wide: their threshold mismatch maps onto
+* the junction current. While the bit lines charge in the delay bench at
+* ss, -40 C, 1.0 V they peak at 11 and 13 uA/um with 0.45 and 0.42 V
+* across them, where the L = 0.5 um ss table gives gm/ID 11 and 10 /V
+* and Vov 160 and 180 mV at VDS 0.5 V.
+XNM4 ap   VDD  kp   VSS sg13_lv_nmos w=4u   l=0.5u  ng=2 ad=0.76p  as=1.36p  pd=4.76u ps=9.36u
+XNM5 an   VDD  kn   VSS sg13_lv_nmos w=4u   l=0.5u  ng=2 ad=0.76p  as=1.36p  pd=4.76u ps=9.36u
 * Read switches: the bit lines, SL and every junction top stay at 0 V
 * between reads instead of creeping up to the clamp level, which
 * cost about 150 fJ a read. When hold releases the A nodes in the delay
 * bench at ss, -40 C, 1.0 V, each drops about 0.15 V, 4.4 kOhm at 34 uA
 * and 3.1 kOhm at 46 uA. That is close to R_P and short of deep triode, so
-* their resistance dilutes the other offset terms at that corner. At
-* 1.2 um they saved 8 fJ at tt but raised the offset sigma at the slow
-* corner from 6.0% to 7.1% over 20 samples on the schematic.
+* their resistance dilutes the other offset terms at that corner.
 XNM8 kp   read BLP  VSS sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
 XNM9 kn   read BLN  VSS sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
 * SL return, always on. It carries both junction currents, at most 0.19 mA
@@ -104,12 +101,12 @@ XNM6 SL   VDD  VSS  VSS sg13_lv_nmos w=8u   l=0.13u ng=4 ad=1.52p  as=2.12p  pd=
 * early while the feedback still holds the slower one above it. With 2 um
 * pull-ups the sizing tables at VDS = VDD/2 put the trip at 0.51 V at ss,
 * -40 C, 1.0 V, 0.65 V at tt and 0.75 V at ff. At ss VDD is below
-* Vtn + |Vtp|, both devices are in weak inversion at the trip and a wider
-* pull-up gains little there. 4 um served only to drive the long B-node
-* wires of the former drawing.
-XPI0 bp   ap   VDD  VDD sg13_lv_pmos w=2u   l=0.13u ng=2 ad=0.38p  as=0.68p  pd=2.76u ps=5.36u
+* Vtn + |Vtp|, both devices are in weak inversion at the trip and the
+* ratio gains little, so 4 um mainly drives the wired B nodes faster. It
+* took 50 ps off the extracted read at ss, -40 C, 1.0 V.
+XPI0 bp   ap   VDD  VDD sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p  as=1.36p  pd=4.76u ps=9.36u
 XNI0 bp   ap   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
-XPI1 bn   an   VDD  VDD sg13_lv_pmos w=2u   l=0.13u ng=2 ad=0.38p  as=0.68p  pd=2.76u ps=5.36u
+XPI1 bn   an   VDD  VDD sg13_lv_pmos w=4u   l=0.13u ng=2 ad=0.76p  as=1.36p  pd=4.76u ps=9.36u
 XNI1 bn   an   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
 
 * ---------------------------------------------------------------------------
@@ -118,9 +115,9 @@ XNI1 bn   an   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p  as=0.17p  pd=
 * Crossed: the faster side's inverter pulls the slower side's output low.
 * At 2 um, as the faster inverter output passed half of VDD in the delay
 * bench at ss, -40 C, 1.0 V, NM2 carried 1.4 uA/um (gm/ID 26 /V in the ss
-* table, weak inversion).
-XNM2 cp   bn   VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=2 ad=0.38p  as=0.68p  pd=2.76u ps=5.36u
-XNM3 cn   bp   VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=2 ad=0.38p  as=0.68p  pd=2.76u ps=5.36u
+* table, weak inversion). 3 um took 25 ps off the extracted read there.
+XNM2 cp   bn   VSS  VSS sg13_lv_nmos w=3u   l=0.13u ng=2 ad=0.57p  as=1.02p  pd=3.76u ps=7.36u
+XNM3 cn   bp   VSS  VSS sg13_lv_nmos w=3u   l=0.13u ng=2 ad=0.57p  as=1.02p  pd=3.76u ps=7.36u
 
 * ---------------------------------------------------------------------------
 * End of read

@@ -13,43 +13,65 @@ XPI1 st   stb   VDD VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd
 XNI1 st   stb   VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * ---------------------------------------------------------------------------
-* Starved stage
+* Starved chain
 * ---------------------------------------------------------------------------
-* Only the rise of d1 after START rises is starved, through one long PMOS
-* on the output side of its switch, whose gate is on VSS, so the timer has
-* no bias branch, no static current and no start-up state. The reset after
-* START falls runs through a minimum NMOS. A long device on the reset side
-* would add its channel charge to d1 on every read. The delay comes from the
-* channel acting as a distributed RC, which grows about as L squared while
-* its charge grows as L, and a PMOS gives about three times the delay of an
-* NMOS of the same length, so one long PMOS costs the least charge.
-XPD1 hp1  stb   VDD  VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XSP1 d1   VSS   hp1  VDD sg13_lv_pmos w=0.15u l=12u   ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XND1 d1   stb   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* Three inverting stages, so d3 is delayed START inverted. The starving
+* devices are long channels with gates on the rails, so the timer has no
+* bias branch, no static current and no start-up state. They sit on the
+* output side of the switches, because on the rail side their channel
+* charge fed the output past the starving current. The channel acts as a
+* distributed RC whose delay grows about as L^1.3 while its charge grows as
+* L, so three stages of 2.9 um take less charge than five of 1.3 um. The
+* pulse must last three times the REDSA's resolve time from a 1% input,
+* and that time is longest at ss, -40 C and 1.0 V, where the chain is not
+* at its slowest. The d2 rise through the starving PMOS took 3.6 ns of the
+* 5.8 ns pulse there in the delay bench, as the ss sizing table swept at
+* L = 2.9 um gives 6.5 uA/um for the PMOS against 39 uA/um for the NMOS at
+* VGS = VDS = VDD. On the extracted core the resolve time there grew to
+* 2.4 ns, so that PMOS alone is 4.5 um long, which gives about 8.6 ns. At
+* ss, 125 C the chain then outlasts START, which ends the pulse at 10 ns.
+
+XPD1 hp1  st    VDD   VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XSP1 d1    VSS   hp1   VDD sg13_lv_pmos w=0.15u l=2.9u  ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XSN1 d1    VDD   hn1   VSS sg13_lv_nmos w=0.15u l=2.9u  ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XND1 hn1  st    VSS   VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+XPD2 hp2  d1   VDD   VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XSP2 d2    VSS   hp2   VDD sg13_lv_pmos w=0.15u l=4.5u  ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XSN2 d2    VDD   hn2   VSS sg13_lv_nmos w=0.15u l=2.9u  ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XND2 hn2  d1   VSS   VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+XPD3 hp3  d2   VDD   VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XSP3 d3    VSS   hp3   VDD sg13_lv_pmos w=0.15u l=2.9u  ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XSN3 d3    VDD   hn3   VSS sg13_lv_nmos w=0.15u l=2.9u  ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XND3 hn3  d2   VSS   VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * ---------------------------------------------------------------------------
-* Squaring inverter
+* Edge restore
 * ---------------------------------------------------------------------------
-* The long NMOS limits the crowbar current while d1 rises slowly through
-* its threshold and adds to the delay. The reset edge of d2 goes through
-* the minimum PMOS.
-XPQ0 d2   d1   VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XNQ0 d2   d1   VSS VSS sg13_lv_nmos w=0.15u l=2u    ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* plain inverters square up the slow chain output for the pulse former
+XPR0 d4   d3   VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XNR0 d4   d3   VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPR1 d5   d4   VDD VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XNR1 d5   d4   VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * ---------------------------------------------------------------------------
 * Pulse former
 * ---------------------------------------------------------------------------
 * SEN = START and not delayed START
 XPF0 senb st   VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
-XPF1 senb d2   VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+XPF1 senb d5   VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
 XNF0 senb st   nf  VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
-XNF1 nf   d2   VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+XNF1 nf   d5   VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
 
 * ---------------------------------------------------------------------------
 * SEN driver
 * ---------------------------------------------------------------------------
-* SEN carries the output and C-node precharge gates, the transmission gate
-* to read and the wire, and through the gate the read switches.
+* SEN carries the two read switches, the late-edge inverter and the wire,
+* about 10 fF. With the precharge gates and the driver's own drains the
+* PMOS delivers 23 fC per rising edge in the delay bench at ss, -40 C,
+* 1.0 V, and SEN rises from 10% to 90% in 150 ps. The ss table gives
+* 94 uA/um for the PMOS and 170 uA/um for the NMOS at VGS = VDS = VDD.
 XPS0 SEN  senb VDD VDD sg13_lv_pmos w=2u    l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XNS0 SEN  senb VSS VSS sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 

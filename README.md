@@ -42,55 +42,40 @@ A read runs in three steps, all inside the REDSA.
 1. SEN rises and the net read follows it through a transmission gate. The
    read switches close, and the bit lines charge from VDD through the
    A-node precharge devices and the clamps until the clamp current equals
-   the junction current.
+   the junction current (0.21 V at ss, -40 C, 1.0 V up to 0.45 V at ff,
+   -40 C, 1.32 V, the peak junction bias that the delay bench printed in the
+   CI run of Section 3, with the extracted core).
 2. Two slow inverters after read, hold releases the A nodes, which
    discharge at the two junction currents. The inverters, the crossed
    evaluation devices, the feedback pair PM4/PM5 and the latch resolve the
    difference as in "A Reliability-Enhanced Differential Sensing Amplifier
    for Hybrid CMOS/MTJ Logic Circuits" (Sections 2 and 3).
 3. When one output falls, done (a NAND of the outputs with weak pull-ups)
-   opens the transmission gate and pulls read low, which opens the
-   bit-line path, and two inverters later hold lets the A nodes recharge.
-   The C node under the low output is pulled to VSS, so the latch holds its
-   low output statically until SEN falls.
+   pulls read low, which opens the bit-line path, and two inverters later
+   hold lets the A nodes recharge. The C node under the low output is pulled
+   to VSS, so the latch holds its low output statically until SEN falls.
 
-Most of a read's charge goes into nodes that swing on every read: both A
-nodes fall to about a third of VDD before the decision and are recharged
-after it, and the clamps' inverted channels swing with them. The clamps,
-inverters and latch devices are therefore sized for the compact drawing
-rather than for a wired one. A faster end of the read, with done and the
-read pull-down twice as strong, was measured to save nothing, because both
-A nodes have already fallen when the first output falls (harrow-sense
-failures, Section 1.17).
+Nothing after the decision discharges the lines or leaves an inverter in its
+switching region, so a long SEN pulse costs only leakage. The pulse is set
+by the starved chain of sen_timer and must last three times the resolve time
+from a 1% junction difference (row sen_resolve_margin). Where the chain is
+slowest (ss, 125 C, 1.0 V) it outlasts a 10 ns START, which then ends the
+pulse. The output latch sees each REDSA output on one inverter and one PMOS
+gate, whatever it holds, and Q rises one gate after OUTP falls.
 
-Nothing after the end of the read discharges the lines or leaves an
-inverter in its switching region, so a long SEN pulse costs only leakage.
-The pulse is set by the starved chain of sen_timer and must last three
-times the resolve time from a 1% junction difference (row
-sen_resolve_margin). A read still undecided when SEN falls has no specified
-value. The precharge and the latch then race, the outputs may still part
-and move Q up to about half a nanosecond after SEN falls, and every bench
-counts such a read as an error because its outputs are not beyond 10% and
-90% of VDD when SEN falls. The capture flop samples Q at the end of the
-cycle after the one in which START is high, at least 10 ns after SEN
-falls, and the model drives Q unknown. The output latch sees each REDSA
-output on one inverter and one PMOS gate, whatever it holds, and Q rises
-one gate after OUTP falls.
-
-The timer starves only the edge that times the pulse. START's rise runs
-through one starved inverter, whose output rises through a long PMOS, and
-START's fall resets it through a device of minimum length. A long starving
-device on the reset side, as in the former chain of three stages, adds its
-channel charge to every node on every read and slows the reset. The slow
-edge rises into an inverter whose NMOS is long and narrow, so that it
-passes the threshold with little crowbar current, while its PMOS is of
-minimum length for a fast reset. SEN is START and not the delayed START.
-Where the chain is slowest (ss, 125 C, 1.0 V) it outlasts a 10 ns START,
-which then ends the pulse.
+A read still undecided when SEN falls has no specified value. The
+precharge does not end it: the latch and the output precharge race, the
+outputs may still part, and Q can still move after SEN falls (harrow-sense
+recorded runs, Section 10). Every bench counts such a read as an error,
+because its outputs are not beyond 10% and 90% of VDD when SEN falls, and
+the real-number model drives Q unknown. The capture flop samples Q at the
+end of the cycle after the one in which START is high, at least 10 ns after
+SEN falls.
 
 The read energy is budgeted by block at tt, 1.2 V, on the extracted core,
-with each leaf on a supply of its own over a read of a 1 and a read of a
-0, the worse kept. The budget is given in the table below.
+with each leaf on a supply of its own, over a read of a 1 and a read of a
+0, the worse kept. The budget is given in the table below. The design does
+not meet it yet (harrow-sense failures, Section 1.17).
 
 | Block | Budget (fJ) |
 |---|---|
@@ -104,11 +89,14 @@ This operation replaced a first cut in which the clamps charged the bit
 lines, SL and the fourteen unselected junction tops to about 0.94 V between
 reads, which cost about 150 fJ a read, and in which the floating C nodes
 and the NAND output latch made each read lean on the one before
-(harrow-sense failures, Sections 1.2 and 1.5 to 1.7). That change was read
-by two reviewers who had only the specification and its description. The
-fast end of the read, the undecided read and the timer's single starved
-edge were read by a third before they were built. Their cases are in
-harrow-sense design review, Sections 2 and 3.
+(harrow-sense failures, Sections 1.2 and 1.5 to 1.7). The change was read by two
+reviewers who had only the specification and its description; their cases
+are in harrow-sense design review, Section 2. A faster end of the read, the
+behaviour of an undecided read and a timer that starves only its timing
+edge were read by a third before they were built (Section 3 there). The
+timer and smaller REDSA sizes were then built on a compact drawing of the
+core and not kept, because that drawing leaned and missed the read delay
+(harrow-sense failures, Section 1.17).
 
 ## 3 Results
 
@@ -158,6 +146,13 @@ supply ends, is given in the next table, from the same run.
 |---|---|---|---|---|---|
 | read delay (ns) | 0.743 | 0.982 | 0.564 | 0.744 | 0.746 |
 
+The flow times the sequencer at its slow corner with the kit's
+1.08 V, 125 C library, because the kit ships no standard-cell library at
+1.0 V. The setup slack of 6.63 ns leaves the worst path about 3.4 ns of
+the 10 ns clock, so it may grow by a factor of about three in the step
+from 1.08 V to 1.0 V. That factor is an estimate; no library at 1.0 V was
+made and timed.
+
 The read delay and the resolve margin were recovered on the drawn core by
 rerouting the read control, wider devices and a longer starving PMOS in
 the timer (harrow-sense failures, Sections 1.13 and 1.14). The read energy stays missed.
@@ -171,13 +166,15 @@ The project needs ngspice 45 with OSDI, OpenVAF, Icarus Verilog, KLayout,
 Magic and netgen (which signoff calls), OpenROAD-flow-scripts under
 `$FLOW_HOME` with its OpenROAD and Yosys, the IHP SG13G2 kit under
 `$PDK_ROOT`, Python 3.11 with a virtual environment under `build/venv`
-(pytest, gdstk, klayout, numpy, matplotlib, installed by `.ci/run`), and the
+(pytest, gdstk, klayout, numpy, matplotlib, which the Makefile creates and
+installs on first use), and the
 sign-off command `signoff`, which judges every row of the specification.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that all that failed stands in `signoff/pending`.
 
-The main job reads the whole path at typical, printing the restored bits
-and the read delay:
+Both commands below work on a fresh clone. The main job draws the core and
+reads the whole path at typical, printing the restored bits and the read
+delay:
 
     make read
 
@@ -188,9 +185,12 @@ the Python tests and run `signoff run` on every configuration in
     make test
 
 The recorded runs outside CI are make targets: `energy-split`,
-`offset-conditions`, `offset-200`, `tmr50-mismatch`, `crossings`,
-`no-feedback`, `delay-supply`, `read-current`, `restore-waves` and
-`model-fault`. Their results, failures included, are in harrow-sense
+`offset-conditions`, `offset-200`, `offset-fast`, `offset-nominal`,
+`tmr50-mismatch`, `done-sweep`, `sen-cut`, `crossings`, `no-feedback`,
+`delay-supply`, `read-current`, `restore-waves` and `model-fault`.
+`make wiring` prints the wiring of each drawn net against its device
+capacitance and the coupling of each side of a pair to every switching
+net. Their results, failures included, are in harrow-sense
 recorded runs and in the datasheet (doc/datasheet.rst). `make datasheet`
 draws the datasheet's plots and writes its generated tables from a
 sign-off run and the recorded runs:
