@@ -182,8 +182,9 @@ below with the fix and the cover.
        which fits this case: the slow rise of the plain NAND filters short
        dips. The plain NAND with weak pull-ups stays.
      - Row offset_sigma at the slow corner, whose bisection also prints the
-       unresolved band. The sweep of 0.01% steps around the trip point with
-       a count of done edges was not run.
+       unresolved band, and ``make done-sweep``: 21 reads in 0.01% steps
+       around the trip point at slow, each with exactly one rising edge of
+       done (harrow-sense recorded runs, Section 12).
    * - C5
      - At SEN fall the C-node pull-down under the low output still
        conducts while PM2/PM3 precharge the outputs, a ratioed fight that
@@ -195,7 +196,10 @@ below with the fix and the cover.
        10% of VDD at the fast corner (core_redsa_reads failed), so L stays
        at 0.13 um.
      - restore bench at every corner (a locked amplifier fails every later
-       read). A 40-sample mismatch run at fs was not made.
+       read), and ``make tmr50-mismatch`` at fs on the drawn core: 40
+       mismatch samples and the nominal run, 164 reads, none wrong and
+       every output back at 90% of VDD 5 ns after SEN fell (harrow-sense
+       recorded runs, Section 13).
    * - C6
      - The read-switch resistance dilutes every other offset term at the
        slow corner.
@@ -237,7 +241,10 @@ three stages), and the energy budget by block (README, Section 2) were
 read before they were built by one reviewer who had only the
 specification and that description. The
 reviewer worked by reading and hand calculation. Its cases are listed
-below with the fix taken and the cover.
+below with the fix taken and the cover. The single-edge timer and the
+smaller sizes were then built on a compact drawing and not kept
+(harrow-sense failures, Section 1.17), so the landed design keeps the
+former timer and end of read.
 
 .. list-table::
    :header-rows: 1
@@ -256,8 +263,8 @@ below with the fix taken and the cover.
      - blocker (description)
      - None in the circuit: done and busy already turn the gate off as
        done pulls read low. The description now says so.
-     - Row read_energy at tt, extracted. The standby bench and the energy
-       split show no current between the end of the read and SEN's fall.
+     - Row standby_current, and the energy split by phase (harrow-sense
+       recorded runs, Section 4).
    * - F2
      - With 0.3 um pull-ups against the same series pull-downs, done's
        trip point for a dip of both outputs would rise to about half of
@@ -268,9 +275,9 @@ below with the fix taken and the cover.
        first version with pull-ups and series pull-downs both doubled,
        which keeps the former trip point. It saved nothing (harrow-sense
        failures, Section 1.17), so done keeps its former weak NAND.
-     - Row offset_sigma at the slow corner, extracted. The sweep of 0.01%
-       steps across the trip point with done's edges counted (case C4) is
-       a recorded run (harrow-sense recorded runs).
+     - Row offset_sigma at the slow corner, extracted, and the sweep of
+       0.01% steps across the trip point with done's edges counted (case
+       C4, harrow-sense recorded runs, Section 12).
    * - F3
      - A slow rise of hold turns a threshold mismatch of the A-node
        precharge pair into a skew of the release, estimated at 2% of R_P
@@ -283,10 +290,10 @@ below with the fix taken and the cover.
      - A long NMOS in the squaring inverter makes its reset slow, so a
        START that rises again soon after a long one gets a short SEN.
      - minor
-     - Only the squaring inverter's PMOS is long. Its NMOS is of minimum
-       length.
-     - Structure of sen_timer.spice; the restore bench runs back-to-back
-       contexts at every corner.
+     - The single-edge timer was built with a squaring inverter whose
+       PMOS, which resets it, is of minimum length. It was not kept, and
+       the landed timer resets through short devices on every stage.
+     - The restore bench runs back-to-back contexts at every corner.
    * - F5
      - Q can move up to 0.5 ns after SEN falls on a late read, which could
        race a capture edge that comes with START's fall.
@@ -294,7 +301,8 @@ below with the fix taken and the cover.
      - None. The capture flop samples at the end of the cycle after
        START's, at least 10 ns after SEN falls. The description now says
        so.
-     - restore bench at every corner.
+     - restore bench at every corner; ``make sen-cut`` (Q moved 0.48 ns
+       after SEN fell at slow, harrow-sense recorded runs, Section 10).
 
 The reviewer found the standby state, the order of the recharge against
 the opening of the bit-line path, the crowbar of the starved stages, the
@@ -302,3 +310,99 @@ first read after wake-up and the sum of the budget sound. It also noted
 that the REDSA's 170 fJ holds only while read stays high for less than
 about 0.5 ns at tt, because the two junctions draw about 27 fJ for every
 100 ps. The energy split records that window.
+
+4 Review of the drawn core and its read energy
+==============================================
+
+The landed design was reviewed at the clean-clone CI run of commit 24f52f3,
+with copies of the CI decks carrying extra probes or edited capacitances.
+Thirteen findings were reported. Each is listed below with what was done
+and the row, test or recorded run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 33 30
+
+   * - Finding
+     - Observation
+     - Action
+     - Cover
+   * - 1
+     - The drawn cells add 164 fJ over the schematic, mostly in redsa; the
+       308 fJ schematic figure was stale, and the energy split loaded each
+       bit line with 8 fF against 2 fF in the top level.
+     - The split now loads the bit lines as ip/harrow_sense.spice does and
+       reads both values. Stale figures were replaced.
+     - ``make energy-split`` (harrow-sense recorded runs, Section 4); row
+       read_energy.
+   * - 2
+     - Every REDSA net runs on a full-width Metal2 track, so wiring exceeds
+       device capacitance on several nets.
+     - ``make wiring`` prints the table. A compact drawing was made and not
+       kept (harrow-sense failures, Section 1.17).
+     - ``make wiring`` (harrow-sense recorded runs, Section 11);
+       signoff/pending (compact_core_layout, core_wiring).
+   * - 3
+     - The timer's 120 fJ comes mostly from the SEN driver and the channel
+       charge of its starving devices.
+     - A timer that starves only its timing edge was built and took
+       76.7 fJ on the schematic, and was not kept with the compact drawing.
+     - harrow-sense failures, Section 1.17.
+   * - 4
+     - Sizes and a compact drawing alone reach about 320 to 350 fJ.
+     - Confirmed: three attempts on the compact drawing reached 338 fJ at
+       best and missed the read delay.
+     - harrow-sense failures, Section 1.17; signoff/pending (read_energy).
+   * - 5
+     - The bit-line path stays open about 1.1 ns after the decision at ss.
+     - A faster end of the read was built on the schematic and saved
+       nothing, because both A nodes have fallen when the first output
+       falls.
+     - harrow-sense failures, Section 1.17.
+   * - 6
+     - Q carries no route, and small loads use up the 18 ps of delay margin.
+     - Q now carries a stated 5 fF route to the capture flop in
+       ip/harrow_sense.spice.
+     - Row read_delay, worst of 20 points (README, Section 3).
+   * - 7
+     - redsa and ctx_select lean opposite ways through unmatched couplings.
+     - Measured and listed. The compact drawing that was to remove it
+       leaned more and was not kept.
+     - ``make wiring`` and ``make offset-nominal`` (harrow-sense recorded
+       runs, Section 11); signoff/pending (resolve_balance,
+       nominal_offset).
+   * - 8
+     - SEN's fall does not end an undecided read, against the model, a
+       row's reason and a netlist comment.
+     - An undecided read is specified to have no value. The reason of
+       sen_resolve_margin, the README, the redsa comment and the datasheet
+       now say so, and the model already drives Q unknown.
+     - ``make sen-cut`` at slow and fs (harrow-sense recorded runs,
+       Section 10).
+   * - 9
+     - A plain PCSA in the same path costs 76 fJ less at a similar offset.
+     - None; the REDSA stays. No PCSA was built in the project.
+     - None.
+   * - 10
+     - The energy row saw only a read of a 0.
+     - benches/energy.sp reads a 0 and a 1 and keeps the worse; Q carries
+       its route.
+     - Row read_energy.
+   * - 11
+     - The resolve bench does not check the way of a read.
+     - benches/resolve.sp counts reads that go the other way or leave Q
+       wrong (wrong_way) and prints the ratio of the two resolve times.
+       The rows for both wait for a drawing that meets them.
+     - resolve bench in CI; signoff/pending (resolve_balance).
+   * - 12
+     - The error estimate at the fast corner carried the slow corner's
+       offsets.
+     - ``make offset-fast`` measures 40 samples at the fast corner, and
+       the datasheet's estimate for that corner takes them.
+     - ``make offset-fast`` and ``make tmr50-mismatch`` (harrow-sense
+       recorded runs, Section 13).
+   * - 13
+     - ``make read`` and ``make test`` failed on a fresh clone.
+     - The Makefile creates build/venv and installs the Python packages on
+       first use, and ``make read`` draws the core first.
+     - .ci/run on a clean clone with an empty HOME runs ``make test``.

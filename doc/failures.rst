@@ -381,3 +381,130 @@ signoff files a command bench's figures under the bench's own name, so it
 found no ``failures`` line and the rows were not measured. Both scripts
 now print the bare names (``failures``, ``setup_slack_ns``), as the model
 and offset benches do.
+
+1.17 Read energy missed on a compact drawing
+--------------------------------------------
+
+The energy bench now reads a 0 and then a 1, with a 5 fF route on Q to
+the capture flop, and keeps the worse. On the former drawing it gives
+503 fJ, from the read of a 1 (CI run at ff5106d). A split of that
+figure on the schematic and the extracted core put most of it in nodes
+that swing on every read, so the attempts reduced both the wiring and the
+devices that load it.
+
+The sizes were first reduced on the schematic, at tt with the energy split
+and at the slow corner with 20 offset samples. The steps are given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Energy at tt (schematic)
+     - Offset sigma, slow
+   * - former sizes, both reads
+     - 341.8 fJ
+     - 6.5% of R_P
+   * - clamps 2 um by 0.25 um instead of 4 um by 0.5 um (2.8 um by
+       0.35 um saved 10 fJ)
+     - 16 fJ less
+     - 5.9%
+   * - latch, evaluation and inverter devices at 2 um, gate from SEN to
+       read at 1 um, output latch inputs at 0.6 and 0.5 um, and a timer
+       that starves only its timing edge through one 12 um PMOS
+     - 258.9 fJ (redsa 137.3, timer 76.7, ctx_select 19.8, out_latch
+       25.0)
+     - 6.7%
+   * - done pull-ups 0.3 um, its NMOS 1 um, read pull-down 1 um (faster
+       end of the read)
+     - 270.0 against 269.4 fJ with the gate at 2 um; not kept
+     - not run
+   * - read switches 1.2 um
+     - 7.9 fJ less; not kept
+     - 7.2%
+   * - A-node precharge 0.6 um
+     - 7.8 fJ less; not kept
+     - 7.1%
+   * - both of the last two
+     - not kept
+     - 8.9%
+
+The same sizes with 32 fF of estimated wiring spread over the REDSA's
+signal nets gave 308.9 fJ, so every femtofarad of REDSA wiring costs about
+1.6 fJ. A copy of that deck with a source in each junction's return put
+48 fC of the 257 fC drawn per read through the two junctions. The rest
+charges capacitance, which is why the wiring weighs so much.
+
+redsa and ctx_select were then redrawn by hand: devices mirrored about one
+axis, dummies at the row ends, the control devices on the axis or split
+about it, and Metal1 with short Metal2 and Metal3 between neighbours. The
+drawing was DRC and LVS clean, with redsa at 220 um2 and ctx_select at
+140 um2. The REDSA carried 50.0 fF of wiring, against 82.6 fF before and
+a 40 fF target. read, done, hold and SEN climb 10 to 15 um from the core
+into the control rows, and done, hold and busy were over their device
+capacitance. Seven couplings of the outputs were outside 10%, the worst
+OUTP-cn at 0.494 fF against 0.299 fF for OUTN-cp. The three attempts on
+that drawing are listed in the table below (``signoff sim`` of the energy,
+delay and resolve benches, extracted). The offset sigma is taken over the
+first 10 of the 40 samples at the slow corner, because the runs were stopped
+there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Energy at tt
+     - Read delay, worst of 20
+     - Offset at slow, 10 samples
+   * - 1
+     - sizes of the schematic steps above
+     - 366.7 fJ
+     - 1.070 ns (slow, -40 C, 1.0 V)
+     - sigma 6.9%, mean +3.2% of R_P
+   * - 2
+     - as 1, with A-node precharge 0.6 um, clamps 1.5 um and SEN driver
+       1.4 and 0.7 um
+     - 350.8 fJ
+     - 1.058 ns
+     - sigma 5.8%, mean +0.6%
+   * - 3
+     - as 2, with read switches 1.5 um and the hold inverters at
+       L = 0.13 um
+     - 338.4 fJ
+     - 1.023 ns
+     - sigma 7.0%, mean +2.8%
+
+All three missed the read energy and the read delay. The 1% read of the
+resolve bench went the wrong way at 13, 17 and 20 of the 20 points, so
+sen_resolve_margin failed as well. The drawn core cost 108 fJ over its
+schematic. 37 fF of the REDSA's 50 fF of wiring is on read, done, hold,
+SEN and busy, which swing fully on every read. The design and
+the drawing of these attempts are in commit 74fcb33. The sizes, the
+timer and the drawing went back to those of the CI run at 931a19b, and
+read_energy stays in signoff/pending.
+
+The analysis leaves about 57 fJ in the junctions (measured as above) and
+about 20 fJ in the bit lines (estimated from their 23 fF and the 0.36 V
+peak of BLP at tt) per read. Switched capacitance takes the rest, most of it in read,
+done, hold and SEN and in the A and B nodes, which swing on both sides.
+A compact drawing with the control nets under 3 fF each and matched
+outputs, together with the schematic sizes above, is estimated at 300 to
+310 fJ. Meeting 270 fJ needs a read operation with fewer full-swing nets,
+for example read and SEN merged, no done detector, and the A nodes left
+to discharge until SEN falls. That change was not described or reviewed.
+
+1.18 One-percent reads of a 0 resolve as a 1 at 1.32 V
+------------------------------------------------------
+
+The resolve bench now checks the way of each read. On the former drawing
+the 1% read meant to give a 0 resolved as a 1 at all ten points at
+1.32 V and at fast, 125 C, 1.0 V (CI run at ff5106d). Those
+reads count in resolve.wrong_way, and resolve.sen_ratio still measures the
+first output to 10% of VDD, as the row sen_resolve_margin always has. The
+nominal offset of the drawn core is -1.46% of R_P at tt and -1.70% at
+the fast corner (``make offset-nominal``), larger than the 1% input. The
+drawing causes most of it: the same bisection on the schematic with its
+estimated wire loads gives -0.49% at tt. No fix was made.
+The wrong-way count and the ratio of the two resolve times have no row
+yet, and stand in signoff/pending (resolve_balance, nominal_offset).

@@ -82,8 +82,11 @@ specification's.
 
 ``make energy-split`` runs benches/energy_split.sp at tt, with each leaf on
 a supply of its own and redsa and ctx_select from their extracted layouts,
-over the same 40 ns as the energy bench (select change and one read). The
-split is given in the table below.
+over the same windows as the energy bench: the change of select and a read
+of a 0, then a read of a 1. Each bit line carries the 2 fF of
+ip/harrow_sense.spice and Q the 5 fF route. The read of a 1 costs more,
+503.5 fJ against 500.2 fJ, and its split is given in the table below, at
+the netlists of commit ff5106d.
 
 .. list-table::
    :header-rows: 1
@@ -91,32 +94,29 @@ split is given in the table below.
    * - Block or phase
      - Energy (fJ)
    * - redsa
-     - 340.4
+     - 333.4
    * - sen_timer
-     - 119.8
+     - 120.3
    * - ctx_select
-     - 22.7
-   * - out_latch
-     - 17.7
+     - 22.8
+   * - out_latch, with the rise of Q
+     - 26.9
    * - total
-     - 500.7
+     - 503.5
    * - select change and precharge, up to SEN
-     - 47.0
+     - 46.9
    * - decision, SEN to Q 50%
-     - 166.5
+     - 168.5
    * - end of read, Q 50% to SEN fall
-     - 177.3
+     - 180.4
    * - recharge after SEN fall
-     - 109.8
+     - 107.7
 
-The same deck on the schematic, in the scratch runs of harrow-sense failures,
-Section 1.2, gave about 170 fJ in the REDSA and 90 fJ in the timer, before the
-sizes of harrow-sense failures, Sections 1.13 and 1.14. The difference is the wiring of
-the drawn REDSA (harrow-sense failures, Section 1.12), which the timer also sees on
-SEN and read, the wider latch, evaluation and inverter devices, and the
-longer starving PMOS of the timer. This split uses a 5 ps step limit, the
-energy bench of CI 20 ps. On the energy bench the two limits gave
-500.0 and 499.5 fJ.
+The same deck on the schematic, in the scratch runs of harrow-sense
+failures, Section 1.17, gave 341.8 fJ at these sizes. The difference is
+the wiring of the drawn REDSA (harrow-sense failures, Section 1.12), which
+the timer also sees on SEN and read. This split uses a 5 ps step limit,
+the energy bench of CI 20 ps.
 
 5 Crossings
 ===========
@@ -167,16 +167,36 @@ can start from a charged bit line. The restore bench starts the lines at
 
 ``make tmr50-mismatch`` runs the TMR 50% bench with the worst junction
 variations and 40 mismatch samples at the fast and sf corners, where the
-junction bias leaves the least signal, on the schematic. Each corner has
-164 reads (the nominal run and 40 samples, four reads each). At sf all
-were correct. At fast, sample 4 read 1 four times against alternating
-data, so 2 of the 164 reads were wrong, and the other 162 were correct.
-Every read resolved. The smallest split of OUTP and OUTN when SEN fell was
-the full supply (1.32 V at fast, 1.0 V at sf), wrong reads included,
-because the read ends only once one output is low and the latch then holds
-it at VSS. The cause of the wrong reads is in harrow-sense failures, Section 1.15, and
-the case stands in signoff/pending. With the sizes before harrow-sense failures,
-Section 1.13, the same run gave no wrong read at either corner.
+junction bias leaves the least signal, and at fs, where the C-node
+pull-down meets the output precharge at SEN's fall, on the drawn core.
+Each corner has 164 reads (the nominal run and 40 samples, four reads
+each). The results are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wrong reads
+     - Unresolved reads
+     - Outputs not back at 90% of VDD 5 ns after SEN fell
+   * - fast
+     - 2 (samples 10 and 12, each reading its first 0 as a 1)
+     - 0
+     - 0
+   * - sf
+     - 0
+     - 0
+     - 0
+   * - fs
+     - 0
+     - 0
+     - 0
+
+Every read resolved. The two wrong reads go the way of the drawn core's
+lean at the fast corner (Section 11). An earlier run of the same target on
+the schematic, with the estimated wire loads, gave 2 wrong reads at fast
+(sample 4) and none at sf; its cause is discussed in harrow-sense failures,
+Section 1.15. The case stands in signoff/pending.
 
 7 Offset with 200 samples
 =========================
@@ -263,3 +283,128 @@ The model follows the slower read, and its nominal offset moves by about
 fault is a test case. The model
 row itself is met in both cases, as it compares the model with the
 transistors of the same netlist.
+
+10 Read with SEN cut short
+==========================
+
+``make sen-cut`` reads context 0 with a 1% junction difference and a START
+of 1.25 ns, so that SEN ends before the read resolves, at slow and fs, both
+at -40 C and 1.0 V, on the drawn core. The results are given in the table
+below (times after SEN's fall).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow, -40 C, 1.0 V
+     - fs, -40 C, 1.0 V
+   * - SEN width (ns)
+     - 1.30
+     - 1.30
+   * - OUTP and OUTN when SEN falls (V)
+     - 0.41 and 0.54
+     - 0.02 and 0.82
+   * - last change of Q (ns)
+     - 0.48
+     - 0.17 before the fall
+   * - final Q
+     - 1
+     - 1
+   * - both outputs back at 90% of VDD (ns)
+     - 1.70
+     - 1.60
+
+At slow the read was undecided when SEN fell. The output precharge did not
+end it: the outputs parted, Q was set 0.48 ns after the fall, and the
+outputs were back at 90% of VDD 1.7 ns after it. At fs the read had
+resolved before the fall, and the low output took 1.6 ns to return. Both behaviours agree with the
+specified one (README, Section 2): an undecided read has no defined value,
+every bench counts it as an error, the model drives Q unknown, and the
+capture flop samples Q at least 10 ns after SEN falls.
+
+11 Balance of the drawn core
+============================
+
+``make wiring`` reads the extracted redsa and ctx_select of the drawn core
+and gives each net's wiring against its device capacitance, and the
+coupling of each side of a pair to every switching net and to the other
+side's nets. The totals are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Wiring
+     - Nets over their device capacitance
+     - Pair couplings outside 10% or 20 aF
+   * - redsa
+     - 82.6 fF
+     - 3 (cp, cn, nd)
+     - 14
+   * - ctx_select
+     - 90.7 fF
+     - 2 (BLP, BLN)
+     - 16
+
+The largest differences are OUTP-done 1.07 fF against OUTN-done
+0.67 fF, OUTP-bp 0.53 fF against OUTN-bn 0.36 fF, cn-read 0.39 fF against
+cp-read 0.12 fF, and in ctx_select BLP-gate 0.45 fF against BLN-gate
+0.08 fF for every context, with BLN-MP 0.53 fF against BLP-MN 0.01 fF.
+
+``make offset-nominal`` runs the offset bisection without mismatch at the
+five corners on the drawn core. The offsets are -1.46% of R_P at tt,
+-0.39% at slow, -1.70% at fast, -0.57% at sf and -0.88% at fs, against a
+target of 0.5% at each. The bisection on the schematic with its estimated
+wire loads gives -0.49% at tt. In the resolve bench of the CI run named in
+the README, the 1% read meant to give a 0 resolves as a 1 at all ten
+points at 1.32 V and at fast, 125 C, 1.0 V. These targets stand in
+signoff/pending (core_wiring, resolve_balance, nominal_offset).
+
+12 done across the trip point
+=============================
+
+``make done-sweep`` finds the nominal trip point at the slow corner on the
+drawn core by the offset bisection (-0.39% of R_P), then reads with the
+junction difference in 21 steps of 0.01% of R_P around it and counts the
+rising edges of done in each read. done rose exactly once in every read,
+and every read resolved. The result flipped between -0.42% and -0.41%,
+within the bisection's unresolved band. The case of a done that fires
+twice or on a dip of both outputs near the trip point (case C4 of the
+design review) was not seen.
+
+13 Offset at the fast corner and the error estimate there
+==========================================================
+
+``make offset-fast`` runs the offset bisection with 40 mismatch samples at
+the fast corner (ff, 125 C, 1.32 V) on the drawn core. The sigma is 10.7%
+of R_P (worse of the two latch states) with a mean of -1.56%, against
+6.78% at the slow corner in the CI run. With these offsets and the
+junction bias of the delay bench at that corner (0.445 V), the decision
+law of the datasheet's estimate (Section 8 of the datasheet) gives the
+mean error rates in the table below. The transistor count of Section 6 is
+set beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - TMR
+     - Stored 0
+     - Stored 1
+     - Mean
+     - Transistors (make tmr50-mismatch, fast)
+   * - 50%
+     - 0.054
+     - 0.011
+     - 0.032
+     - 2 of 164 (0.012)
+   * - 100%
+     - 0.0030
+     - 0.000007
+     - 0.0015
+     - not run
+
+The estimate expects about 5 wrong reads in 164 at TMR 50%, and the
+transistors gave 2, both reads of a 0, as the estimate's larger rate for a
+stored 0 says. The generator of the datasheet's estimate
+(``make datasheet``) now takes these offsets for the fast corner, but the
+datasheet's generated tables were not regenerated (README, Section 3).
