@@ -68,8 +68,8 @@ let vlow = 0.1 * vsup
 * ---------------------------------------------------------------------------
 * A read that never resolves within SEN is given the whole width, so its
 * ratio is 1 and the row fails. Read 1 must take OUTP low and set Q, read 2
-* OUTN low and clear Q; a read whose other output falls first, or that
-* leaves Q wrong at SEN's fall, is counted in wrong_way.
+* OUTN low and clear Q; a resolved read whose other output falls first, or
+* that leaves Q wrong at SEN's fall, is counted in wrong_way.
 let sen_ratio = 1e3
 let wrong_way = 0
 let resolve_1 = 0
@@ -94,16 +94,15 @@ foreach k 1 2
     let q_right = q_end lt vmid
   end
   let first = sen_fall
-  let went_right = 0
+  let went_right = 1
   if (mine gt sen_rise) & (mine lt first)
     let first = mine
-    let went_right = 1
   end
   if (other gt sen_rise) & (other lt first)
     let first = other
     let went_right = 0
   end
-  if (went_right eq 0) | (q_right eq 0)
+  if (first lt sen_fall) & ((went_right eq 0) | (q_right eq 0))
     let wrong_way = wrong_way + 1
   end
   let width = (sen_fall - sen_rise) * 1e9

@@ -49,8 +49,8 @@ one gate after OUTP falls.
 
 A read still undecided when SEN falls has no defined value. The output
 precharge does not end it, and Q can still change after the fall (0.48 ns
-after it at slow with SEN cut to 1.3 ns, harrow-sense recorded runs,
-Section 10). Every bench counts such a read as an error, the real-number
+after it at slow with SEN cut to 1.3 ns, ``make sen-cut`` on the extracted
+core, harrow-sense recorded runs, Section 10). Every bench counts such a read as an error, the real-number
 model drives Q unknown, and the capture flop samples Q at least 10 ns
 after SEN falls. The flow times the sequencer with the kit's 1.08 V,
 125 C library at its slow corner, because the kit has no library at

@@ -475,7 +475,15 @@ there.
      - 1.023 ns
      - sigma 7.0%, mean +2.8%
 
-All three missed the read energy and the read delay. The 1% read of the
+All three missed the read energy and the read delay. The matched
+ctx_select drawing alone, with the former redsa drawing and sizes, also
+missed the read delay (1.011 ns at slow, -40 C, 1.0 V, extracted, against
+0.996 ns with the former ctx_select drawing in the same ``signoff sim``
+runs), so it was not kept either. While the REDSA was drawn, a gate bar
+that touched a neighbouring PCell's poly endcap joined two gates. KLayout's
+DRC deck does not flag this, and Magic's extraction showed it in LVS. The
+bars were moved apart, which set the spacing between the A-node rows and
+the rows above them. The 1% read of the
 resolve bench went the wrong way at 13, 17 and 20 of the 20 points, so
 sen_resolve_margin failed as well. The drawn core cost 108 fJ over its
 schematic. 37 fF of the REDSA's 50 fF of wiring is on read, done, hold,

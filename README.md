@@ -153,7 +153,8 @@ supply ends, is given in the next table, from the same run.
 
 The flow times the sequencer at its slow corner with the kit's
 1.08 V, 125 C library, because the kit ships no standard-cell library at
-1.0 V. The setup slack of 6.63 ns leaves the worst path about 3.4 ns of
+1.0 V. The setup slack of 6.63 ns (flow row of the CI run above) leaves
+the worst path about 3.4 ns of
 the 10 ns clock, so it may grow by a factor of about three in the step
 from 1.08 V to 1.0 V. That factor is an estimate; no library at 1.0 V was
 made and timed.
@@ -162,7 +163,8 @@ The read delay and the resolve margin were recovered on the drawn core by
 rerouting the read control, wider devices and a longer starving PMOS in
 the timer (harrow-sense failures, Sections 1.13 and 1.14). The read energy
 stays missed. A compact drawing of the core with smaller devices and a
-single-edge timer reached 338 to 367 fJ in three attempts, leaned by more
+single-edge timer reached 338 to 367 fJ in three attempts (extracted,
+`signoff sim` of the energy, delay and resolve benches), leaned by more
 than 1% of R_P and missed the read delay, so it was not kept
 (harrow-sense failures, Section 1.17). In the resolve bench of the same CI
 run the 1% read of a 0 resolved as a 1 at all ten points at 1.32 V and at
