@@ -35,10 +35,12 @@ A stored 1 has the BLP junction antiparallel (R_AP) and the BLN junction
 parallel (R_P). It pulls OUTP low during the read and sets Q.
 
 Between reads the bit lines, SL and every junction top sit at 0 V and no
-current flows. When SEN rises, the read switches of the REDSA close and
-the bit lines charge from VDD through the A-node precharge devices and the
-clamps, whose gates are at VDD, until the clamp current equals the
-junction current. Two slow inverters later, hold releases the A nodes. The
+current flows. The nodes between each clamp and its read switch are held
+at VDD meanwhile, so every read starts from the same state however long
+the part has idled. When SEN rises, the read switches of the REDSA close
+and the bit lines charge from those nodes and then from VDD through the
+A-node precharge devices and the clamps, whose gates are at VDD, until
+the clamp current equals the junction current. Two slow inverters later, hold releases the A nodes. The
 A node on the side of the lower resistance falls faster, the inverters
 and the feedback pair PM4 and PM5 amplify the difference, and the latch
 resolves. As soon as
@@ -557,6 +559,15 @@ against the netlists.
        about 2% of R_P towards the opposite bit
      - none
    * - redsa
+     - PM12, PM13
+     - 0.15 / 0.13
+     - clamp-side precharge, not in the paper; without it the nodes
+       between clamp and read switch charge through the clamp while the
+       IP idles, and a read after a standby is slower than the next one
+     - 0.76 V 30 ns after a read and 0.975 V after a standby without it,
+       so a read of a 0 took 1.0035 against 0.9958 ns (extracted, ss,
+       -40 C, 1.0 V)
+   * - redsa
      - NM14, NM15, NM16, NM17
      - 0.3 / 0.13
      - end-of-read pull-down of the C node under the low output, not in
@@ -693,10 +704,11 @@ against the netlists.
      - none
    * - sen_timer
      - PS0
-     - 2 / 0.13
-     - SEN driver PMOS for about 10 fF of SEN load
-     - 94 uA/um in the ss table; 23 fC per rising edge and a 150 ps rise
-       (ss, -40 C, 1.0 V)
+     - 3 / 0.13
+     - SEN driver PMOS; the faster edge pays for the clamp-side precharge
+     - 94 uA/um in the ss table; SEN rises from 10% to 90% in 185 ps at
+       3 um and 243 ps at 2 um, read follows SEN by 70 and 79 ps
+       (extracted, ss, -40 C, 1.0 V)
    * - sen_timer
      - NS0
      - 1 / 0.13

@@ -406,3 +406,25 @@ and the row, test or recorded run that now covers it.
      - The Makefile creates build/venv and installs the Python packages on
        first use, and ``make read`` draws the core first.
      - .ci/run on a clean clone with an empty HOME runs ``make test``.
+
+5 Review of the clamp-side precharge
+====================================
+
+The precharge of kp and kn was read before it was built by one reviewer
+who had only the specification and its description. The result is given
+in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Case
+     - Failing case
+     - Fix
+     - Cover
+   * - P1
+     - Alone, the precharge slows every read to 1.009 ns, a narrower A-node
+       precharge lets the A nodes collapse, and an undecided read briefly
+       has both on.
+     - SEN driver at 3 um, PM6 kept, README corrected.
+     - Row read_delay.

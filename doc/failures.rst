@@ -516,3 +516,67 @@ drawing causes most of it: the same bisection on the schematic with its
 estimated wire loads gives -0.49% at tt. No fix was made.
 The wrong-way count and the ratio of the two resolve times have no row
 yet, and stand in signoff/pending (resolve_balance, nominal_offset).
+
+1.19 Read of a 0 after a standby over the read delay limit
+----------------------------------------------------------
+
+The delay bench timed the read of a 0, the slower polarity at ss, -40 C,
+1.0 V, only 30 ns after another read. A second read path with the data
+swapped and Q at 1 now times both polarities from the DC state as well,
+which a standby with the supply on leaves. That read of a 0 took
+1.0034 ns against 0.9956 ns 30 ns after a read (``signoff sim`` of the
+delay bench at slow, -40 C, 1.0 V, extracted redsa and ctx_select). While
+the IP idled, the nodes kp and kn between each clamp and its open read
+switch charged through the clamp, to 0.76 V 30 ns after a read and
+0.979 V after a standby. The charge held there fed the bit line when the
+switch closed and kept the clamp off longer, so the A nodes started to
+fall later.
+
+PM12 and PM13 now hold kp and kn at VDD while SEN is low, so every read
+starts from one state. At VDD the stored charge is largest, so the change
+alone made every read as slow as the standby read or slower, and its
+delay grows with the capacitance of kp. The SEN driver PMOS went from 2 to
+3 um to pay for it. The attempts are listed in the table below, each from
+``signoff sim`` of the delay bench at slow, -40 C, 1.0 V on the extracted
+core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Read of a 0, standby and next
+     - Wiring of kp
+   * - 1
+     - PM12 and PM13 by the axis, kp on a new track at the bottom of the
+       core channel with a Metal3 trunk to the clamp's sources; SEN driver
+       3 um
+     - 1.0026 and 1.0004 ns, missed
+     - 2.48 fF
+   * - 2
+     - as 1, with the gate from SEN to read at 3 um
+     - 1.0063 and 1.0045 ns, missed; the taller control rows loaded read,
+       SEN and done
+     - 2.48 fF
+   * - 3
+     - as 1, with the read switch turned so that kp is its inner column,
+       under PM12's drain, which comes straight down in Metal1; no new
+       track
+     - 0.9889 and 0.9874 ns, met
+     - 2.51 fF, 0.10 fF of it to read against 0.34 fF in attempt 1
+
+On the extracted netlist with the precharge written in by hand, a hold
+pull-up of 1.2 um and A-node precharge devices of 0.8 um also recovered
+the time, but six paired offset samples at the slow corner moved outward
+by up to 2.7% of R_P. The review of the precharge also showed by a DC
+check that below about 0.67 um the A-node precharge cannot hold the A node
+of the parallel side above the inverter trip point while the bit lines
+charge. Neither change was used. Attempt 3 costs 512.8 fJ at tt
+against 502.7 fJ (``signoff sim`` of the energy bench at tt).
+
+The offset sigma at the slow corner moved from 6.78% to 7.83% of R_P over
+40 samples (``signoff sim`` of the offset bench at slow). The two new
+devices renumber the extracted netlist, so every sample draws its
+mismatch afresh. The same 10 first samples with PM12 and PM13 held off
+and the former SEN driver, on the same netlist, gave offsets within 1% of
+R_P of the drawn ones in each sample.

@@ -338,7 +338,7 @@ side's nets. The totals are given in the table below.
      - Nets over their device capacitance
      - Pair couplings outside 10% or 20 aF
    * - redsa
-     - 82.6 fF
+     - 85.2 fF
      - 3 (cp, cn, nd)
      - 14
    * - ctx_select
@@ -352,8 +352,8 @@ cp-read 0.12 fF, and in ctx_select BLP-gate 0.45 fF against BLN-gate
 0.08 fF for every context, with BLN-MP 0.53 fF against BLP-MN 0.01 fF.
 
 ``make offset-nominal`` runs the offset bisection without mismatch at the
-five corners on the drawn core. The offsets are -1.46% of R_P at tt,
--0.39% at slow, -1.70% at fast, -0.57% at sf and -0.88% at fs, against a
+five corners on the drawn core. The offsets are -1.27% of R_P at tt,
+-0.29% at slow, -1.70% at fast, -0.37% at sf and -0.68% at fs, against a
 target of 0.5% at each. The bisection on the schematic with its estimated
 wire loads gives -0.49% at tt. In the resolve bench of the CI run named in
 the README, the 1% read meant to give a 0 resolves as a 1 at all ten

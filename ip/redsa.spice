@@ -29,7 +29,8 @@ XNM1 OUTN OUTP cn   VSS sg13_lv_nmos w=3u   l=0.13u ng=2 ad=0.57p  as=1.02p  pd=
 * on, and no inverter is left in its switching region after the decision.
 * weak pull-ups make done slow, so a short dip of both outputs ends no read.
 * The gate from SEN to read is 2 um: at 1 um read rose 0.11 ns after SEN
-* on the extracted layout at ss, -40 C, 1.0 V, at 2 um 0.08 ns.
+* on the extracted layout at ss, -40 C, 1.0 V, at 2 um 0.08 ns, and 0.07 ns
+* with the present SEN driver.
 XPD0 done OUTP VDD  VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XPD1 done OUTN VDD  VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XND0 done OUTP nd   VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
@@ -70,6 +71,12 @@ XPM7 an   hold VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=
 * them and the next read leans about 2% of R_P towards the opposite bit
 XPM10 cp  SEN  VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XPM11 cn  SEN  VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* Clamp-side nodes to VDD: left floating, they charged through the clamps
+* while the IP idled, to 0.76 V 30 ns after a read and 0.975 V after a long
+* standby at ss, -40 C, 1.0 V, and a read of a 0 from the standby state
+* took 8 ps longer than the next one.
+XPM12 kp  SEN  VDD  VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPM13 kn  SEN  VDD  VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * ---------------------------------------------------------------------------
 * Discharge branches

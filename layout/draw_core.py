@@ -146,6 +146,7 @@ class Placed:
     left: int
     right: int
     columns: list
+    ends: list
 
 
 class Sheet:
@@ -275,7 +276,7 @@ class Sheet:
             self.add(device.gate, centre, (cut[0] + cut[1]) // 2, side == "up", row, channel or sides.get(side),
                      half=HALF_PAD)
 
-        self.placed[device.name] = Placed(*sorted((self.x(left), self.x(left + width))), xs)
+        self.placed[device.name] = Placed(*sorted((self.x(left), self.x(left + width))), xs, ends)
         if row == "p":
             self.pmos[edge].append((*sorted((self.x(left), self.x(left + width))), bottom, top))
         return self.placed[device.name]
@@ -581,7 +582,7 @@ def draw_ctx_select(layout):
 
 PAIRS = {"PM0": "PM1", "NM0": "NM1", "PM2": "PM3", "PM6": "PM7", "PM10": "PM11", "PI0": "PI1",
          "NI0": "NI1", "NM2": "NM3", "NM4": "NM5", "NM8": "NM9", "PM4": "PM5",
-         "NM14": "NM16", "NM15": "NM17"}
+         "NM14": "NM16", "NM15": "NM17", "PM12": "PM13"}
 NAND = {"PD0": "PD1", "ND0": "ND1"}
 CONTROL = ("PK0", "NK0", "PT0", "NT0", "NT1", "PL0", "NL0", "PL1", "NL1")
 TWISTS = (("OUTN", "OUTP", 0), ("cp", "cn", -3 * TWIST), ("bn", "bp", 3 * TWIST))
@@ -620,7 +621,7 @@ def redsa_half(sheet, devices, y_n, y_p, inner, gap):
     # NMOS row, from the axis outward: read switch, clamp, inverter,
     # evaluation and latch devices, end-of-read pair, dummy
     nm8_left = inner - width(d["NM8"])
-    sheet.place(d["NM8"], nm8_left, y_n, "n", "right", down="sd", gate=("up", 0))
+    nm8 = sheet.place(d["NM8"], nm8_left, y_n, "n", "left", down="sd", gate=("up", 0))
     nm4_left = nm8_left - gap - width(d["NM4"])
     nm4 = sheet.place(d["NM4"], nm4_left, y_n, "n", up="d", down="s", gate=("up", 0))
     ni0_left = nm4_left - gap - width(d["NI0"])
@@ -648,13 +649,24 @@ def redsa_half(sheet, devices, y_n, y_p, inner, gap):
     # precharge with its drain over NM14's
     pm4_left = nm4.columns[1] - column_offset(sheet, d["PM4"], 0)
     sheet.place(d["PM4"], pm4_left, y_p, "p", "right", down="sd", gate=("down", "left"))
-    sheet.place(d["PM6"], pm4_left + width(d["PM4"]) + gap, y_p, "p", "right", up="s", down="d", gate=("down", "s"))
+    pm6_left = pm4_left + width(d["PM4"]) + gap
+    sheet.place(d["PM6"], pm6_left, y_p, "p", "right", up="s", down="d", gate=("down", "s"))
     sheet.place(d["PI0"], ni0_left, y_p, "p", "right", up="s", down="d", gate=("down", "s"))
     sheet.place(d["PM2"], nm2_left, y_p, "p", "left", up="s", down="d", gate=("up", "d"))
     sheet.place(d["PM0"], nm0_left, y_p, "p", "left", up="s", down="d", gate=("down", "s"))
     pm10_left = upper.columns[1] - column_offset(sheet, d["PM10"], 1)
     sheet.place(d["PM10"], pm10_left, y_p, "p", "left", up="s", down="d", gate=("up", "d"))
     sheet.place(dummy(d["PM0"], "VDD"), end_left, y_p, "p", up="sd", gate=("down", 0), tied=True)
+
+    # Clamp-side precharge in the free PMOS row by the axis. Its drain comes
+    # straight down in Metal1 to the read switch's inner column, with one
+    # step where the columns differ.
+    pm12 = sheet.place(d["PM12"], pm6_left + width(d["PM6"]) + gap, y_p, "p", "right", up="s",
+                       gate=("up", "d"))
+    step = nm8.ends[1][1] + 2 * HALF_PAD
+    sheet.link(nm8.columns[1], nm8.ends[1][1], step + HALF_M1)
+    sheet.box((METAL[1], 0), nm8.columns[1] - HALF_M1, step - HALF_M1, pm12.columns[0] + HALF_M1, step + HALF_M1)
+    sheet.link(pm12.columns[0], step - HALF_M1, pm12.ends[0][0])
     return {"cp": nm2.columns[1], "VDD": nm4.columns[0], "OUTP": nm0.columns[1], "done": lower.columns[0],
             "end": end_left}
 

@@ -34,14 +34,17 @@ evaluation and sets Q.
 The bit lines, SL and every junction top sit at 0 V between reads. SL is
 returned to VSS by NM6, whose gate is tied to VDD, and each REDSA clamp (gate
 at VDD) reaches its bit line through a read switch. While SEN is low the
-read switches are open, the A nodes, C nodes and outputs of the REDSA are
-precharged to VDD, and no current flows.
+read switches are open, and the A nodes, the C nodes, the outputs and the
+nodes between each clamp and its read switch are precharged to VDD. No
+current flows, and every read starts from the same state however long the
+IP has idled.
 
 A read runs in three steps, all inside the REDSA.
 
 1. SEN rises and the net read follows it through a transmission gate. The
-   read switches close, and the bit lines charge from VDD through the
-   A-node precharge devices and the clamps until the clamp current equals
+   read switches close, and the bit lines charge first from the
+   clamp-side nodes and then from VDD through the A-node precharge
+   devices and the clamps until the clamp current equals
    the junction current (0.21 V at ss, -40 C, 1.0 V up to 0.45 V at ff,
    -40 C, 1.32 V, the peak junction bias that the delay bench printed in the
    CI run of Section 3, with the extracted core).
@@ -63,8 +66,10 @@ slowest (ss, 125 C, 1.0 V) it outlasts a 10 ns START, which then ends the
 pulse. The output latch sees each REDSA output on one inverter and one PMOS
 gate, whatever it holds, and Q rises one gate after OUTP falls.
 
-A read still undecided when SEN falls has no specified value. The
-precharge does not end it: the latch and the output precharge race, the
+A read still undecided when SEN falls has no specified value. Its read
+switches open only as read follows SEN down, so the clamp-side precharge
+feeds the bit lines for those few tens of picoseconds. The precharge does
+not end the read: the latch and the output precharge race, the
 outputs may still part, and Q can still move after SEN falls (harrow-sense
 recorded runs, Section 10). Every bench counts such a read as an error,
 because its outputs are not beyond 10% and 90% of VDD when SEN falls, and
