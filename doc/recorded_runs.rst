@@ -180,7 +180,7 @@ each). The results are given in the table below.
      - Unresolved reads
      - Outputs not back at 90% of VDD 5 ns after SEN fell
    * - fast
-     - 2 (samples 10 and 12, each reading its first 0 as a 1)
+     - 1 (sample 12, reading its first 0 as a 1)
      - 0
      - 0
    * - sf
@@ -192,8 +192,11 @@ each). The results are given in the table below.
      - 0
      - 0
 
-Every read resolved. The two wrong reads go the way of the drawn core's
-lean at the fast corner (Section 11). An earlier run of the same target on
+Every read resolved. The wrong read goes the way of the drawn core's lean
+at the fast corner (Section 11). Before the clamp-side precharge, whose two
+devices renumber the extracted netlist and so draw every sample afresh,
+the same target gave 2 wrong reads at fast (samples 10 and 12) and none at
+sf and fs. An earlier run of the same target on
 the schematic, with the estimated wire loads, gave 2 wrong reads at fast
 (sample 4) and none at sf; its cause is discussed in harrow-sense failures,
 Section 1.15. The case stands in signoff/pending.
