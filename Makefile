@@ -216,10 +216,10 @@ model-fault: all layout
 	rsync -a --exclude build --exclude .git ./ $(RECORDS)/model_fault/
 	cp -r $(BUILD)/models $(BUILD)/rtl $(RECORDS)/model_fault/build/
 	patch -p1 -d $(RECORDS)/model_fault < tests/faults/foot_minimum_width.patch
-	{ signoff sim --out $(RECORDS)/model_clean signoff/harrow_sense.toml model --corner tt && \
+	( signoff sim --out $(RECORDS)/model_clean signoff/harrow_sense.toml model --corner tt && \
 	  cd $(RECORDS)/model_fault && $(MAKE) --no-print-directory layout >/dev/null && \
 	  signoff sim signoff/harrow_sense.toml model --corner tt && \
-	  signoff sim -j $(JOBS) signoff/harrow_sense.toml delay --corner slow; } > $(RECORDS)/model_fault.log 2>&1; \
+	  signoff sim -j $(JOBS) signoff/harrow_sense.toml delay --corner slow ) > $(RECORDS)/model_fault.log 2>&1; \
 	  status=$$?; cat $(RECORDS)/model_fault.log; exit $$status
 
 # ---------------------------------------------------------------------------

@@ -50,8 +50,8 @@ sees each REDSA output on one inverter gate and one PMOS gate, and Q rises
 one gate after OUTP falls.
 
 A read still undecided when SEN falls has no defined value. The output
-precharge does not end it, and Q can still change after the fall (0.48 ns
-after it at slow with SEN cut to 1.3 ns, ``make sen-cut`` on the extracted
+precharge does not end it, and Q can still change after the fall (0.47 ns
+after it at slow with SEN cut to 1.34 ns, ``make sen-cut`` on the extracted
 core, harrow-sense recorded runs, Section 10). Every bench counts such a read as an error, the real-number
 model drives Q unknown, and the capture flop samples Q at least 10 ns
 after SEN falls. The flow times the sequencer with the kit's 1.08 V,
@@ -759,7 +759,7 @@ loads.
      - nominal offset at tt with each pattern of the other contexts and
        each first state of the latch
      - the other contexts do not move the offset, the latch state by about
-       0.2% of R_P
+       0.4% of R_P
    * - ``make offset-200``
      - offset with 200 mismatch samples at the slow corner
      - Section 5.2
@@ -776,7 +776,7 @@ loads.
        standby
    * - ``make tmr50-mismatch``
      - TMR 50% with the worst variations and 40 samples at fast and sf
-     - failed: 2 of 164 reads wrong at fast (Section 5.4), pending
+     - failed: 1 of 164 reads wrong at fast, none at sf and fs (Section 5.4), pending
    * - ``make delay-supply``
      - read delay at 1.0, 1.1, 1.2 and 1.32 V, -40 and 125 C, every
        corner's process, extracted redsa and ctx_select

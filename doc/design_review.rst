@@ -79,9 +79,9 @@ Every cover named below runs in CI or is a recorded run.
      - A shortened SEN cannot fail the model row.
      - major
      - The model fault slows the read instead.
-     - Fault foot_minimum_width.patch fails read_delay in CI (1.102 ns at
-       slow); ``make model-fault`` shows model.delay_ns moving from 0.449
-       to 0.477 ns.
+     - Fault foot_minimum_width.patch fails read_delay in CI (1.117 ns at
+       slow); ``make model-fault`` shows model.delay_ns moving from 0.454
+       to 0.484 ns.
    * - R8
      - At 1.32 V the junction sees 0.7 to 0.9 V and keeps only a quarter
        to a third of TMR0.

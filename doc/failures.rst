@@ -510,9 +510,11 @@ the 1% read meant to give a 0 resolved as a 1 at all ten points at
 1.32 V and at fast, 125 C, 1.0 V (CI run at ff5106d). Those
 reads count in resolve.wrong_way, and resolve.sen_ratio still measures the
 first output to 10% of VDD, as the row sen_resolve_margin always has. The
-nominal offset of the drawn core is -1.46% of R_P at tt and -1.70% at
-the fast corner (``make offset-nominal``), larger than the 1% input. The
-drawing causes most of it: the same bisection on the schematic with its
+nominal offset of the drawn core was -1.46% of R_P at tt and -1.70% at
+the fast corner (``make offset-nominal``), larger than the 1% input. With
+the clamp-side precharge it is -1.27% and -1.70%, and the 1% read of a 0
+still resolves as a 1 at the ten points at 1.32 V (CI run at 69c0992).
+The drawing causes most of it: the same bisection on the schematic with its
 estimated wire loads gives -0.49% at tt. No fix was made.
 The wrong-way count and the ratio of the two resolve times have no row
 yet, and stand in signoff/pending (resolve_balance, nominal_offset).

@@ -27,21 +27,22 @@ results are given in the table below, in % of R_P.
      - Q starts at 1
    * - mixed (parallel, antiparallel)
      - -0.29
-     - -0.10
+     - +0.10
    * - swapped (antiparallel, parallel)
      - -0.29
-     - -0.10
+     - +0.10
    * - all parallel
      - -0.29
-     - -0.10
+     - +0.10
    * - all antiparallel
      - -0.29
-     - -0.10
+     - +0.10
 
 The unresolved band was 0.20% in every case. The pattern of the other
 contexts does not move the offset, since their junction tops no longer
-swing. The first state of the latch moves it by about 0.2% (0.6% with the
-sizes before harrow-sense failures, Section 1.13). The offset bench therefore measures
+swing. The first state of the latch moves it by about 0.4% (0.2% before
+the clamp-side precharge, 0.6% with the sizes before harrow-sense
+failures, Section 1.13). The offset bench therefore measures
 every sample from both latch states and keeps the result farther from zero,
 which the unit tests of harrow_sense/offset.py check with unequal values in
 both orders. The first cut had a nominal offset of about +2.4% at tt, which
@@ -65,8 +66,8 @@ in the table below.
      - With PM4/PM5
      - Without
    * - offset sigma, 40 samples at the slow corner
-     - 6.73% of R_P
-     - 6.75% of R_P
+     - 6.56% of R_P
+     - 6.61% of R_P
    * - TMR 50% reads with worst variations, five corners
      - 0 errors
      - 0 errors
@@ -85,8 +86,8 @@ a supply of its own and redsa and ctx_select from their extracted layouts,
 over the same windows as the energy bench: the change of select and a read
 of a 0, then a read of a 1. Each bit line carries the 2 fF of
 ip/harrow_sense.spice and Q the 5 fF route. The read of a 1 costs more,
-503.5 fJ against 500.2 fJ, and its split is given in the table below, at
-the netlists of commit ff5106d.
+513.1 fJ against 509.8 fJ, and its split is given in the table below, at
+the netlists of commit 69c0992.
 
 .. list-table::
    :header-rows: 1
@@ -94,26 +95,27 @@ the netlists of commit ff5106d.
    * - Block or phase
      - Energy (fJ)
    * - redsa
-     - 333.4
+     - 337.2
    * - sen_timer
-     - 120.3
+     - 126.2
    * - ctx_select
      - 22.8
    * - out_latch, with the rise of Q
      - 26.9
    * - total
-     - 503.5
+     - 513.1
    * - select change and precharge, up to SEN
-     - 46.9
+     - 48.0
    * - decision, SEN to Q 50%
-     - 168.5
+     - 169.5
    * - end of read, Q 50% to SEN fall
-     - 180.4
+     - 184.3
    * - recharge after SEN fall
-     - 107.7
+     - 111.3
 
 The same deck on the schematic, in the scratch runs of harrow-sense
-failures, Section 1.17, gave 341.8 fJ at these sizes. The difference is
+failures, Section 1.17, gave 341.8 fJ at the sizes before the clamp-side
+precharge and the 3 um SEN driver. The difference is
 the wiring of the drawn REDSA (harrow-sense failures, Section 1.12), which
 the timer also sees on SEN and read. This split uses a 5 ps step limit,
 the energy bench of CI 20 ps.
@@ -136,24 +138,24 @@ results are given in the table below.
      - Read delay (ns)
      - Standby (uA)
    * - ss, -40 C, 1.32 V, passives wcs
-     - 10.40
+     - 10.74
      - 0
-     - 0.316
+     - 0.323
      - 0.0004
    * - ff, 125 C, 1.0 V, passives bcs
-     - 12.15
+     - 12.48
      - 0
-     - 0.377
-     - 0.391
+     - 0.382
+     - 0.401
    * - tt transistors, passives wcs
-     - 12.17
+     - 12.52
      - 0
-     - 0.327
+     - 0.333
      - 0.003
    * - tt transistors, passives bcs
-     - 12.23
+     - 12.52
      - 0
-     - 0.327
+     - 0.332
      - 0.003
 
 No block stopped working at a crossing. The standby run at ss, -40 C,
@@ -206,8 +208,8 @@ Section 1.15. The case stands in signoff/pending.
 
 ``make offset-200`` runs the offset bench with 200 mismatch samples at the
 slow corner (ss, -40 C, 1.0 V) on the schematic, each sample from both
-first states of the latch, the worse kept. It took 71 minutes with five
-runs in parallel, beside other runs. The results are set beside the row's
+first states of the latch, the worse kept. It took 24 minutes with eight
+runs in parallel. The results are set beside the row's
 40 samples in the table below.
 
 .. list-table::
@@ -220,13 +222,13 @@ runs in parallel, beside other runs. The results are set beside the row's
      - Range (% of R_P)
    * - make offset-200, schematic
      - 200
-     - 6.36
-     - -0.59
-     - -21.4 to +21.3
+     - 6.83
+     - +0.57
+     - -17.3 to +20.8
    * - its first 40 samples
      - 40
-     - 6.73
-     - -1.31
+     - 6.56
+     - +0.70
      -
    * - CI row offset_sigma, extracted redsa and ctx_select
      - 40
@@ -234,8 +236,10 @@ runs in parallel, beside other runs. The results are set beside the row's
      -
      -
 
-Two of the 200 samples lie beyond three sigma. The unresolved band of
-every sample was at most 0.20%.
+No sample lies beyond three sigma. The unresolved band of every sample
+was at most 0.20%. Before the clamp-side precharge the same target gave
+6.36% with a mean of -0.59%. Its two devices renumber the netlist, so
+the samples are new draws.
 
 8 Read delay against supply, junction current and restore waves
 ================================================================
@@ -245,7 +249,7 @@ Three runs feed the curves of the datasheet and are reported there.
 1.1, 1.2 and 1.32 V, -40 and 125 C, and the process of every corner (40
 runs, all under 1 ns, the slowest at ss, -40 C, 1.0 V with the figure of
 the CI row). ``make read-current`` gives the peak current of the parallel
-junction at 1.32 V with the oxide 3% thin (97 to 117 uA for 0.41 to
+junction at 1.32 V with the oxide 3% thin (98 to 118 uA for 0.41 to
 0.50 ns above half of the peak, over every corner's process at both
 temperature ends). ``make restore-waves`` writes the waveforms of one
 restore at tt (0 errors, done at 351.2 ns).
@@ -266,20 +270,20 @@ below.
      - Design
      - With the fault
    * - model.delay_ns at tt (ns)
-     - 0.449
-     - 0.477
+     - 0.454
+     - 0.484
    * - transistor read delay at tt, TMR 100% (ns)
-     - 0.448
-     - 0.477
+     - 0.454
+     - 0.484
    * - model.offset_pct at tt (% of R_P)
-     - -1.46
-     - +4.63
+     - -1.27
+     - +4.82
    * - model.delay_error_pct at tt
-     - 0.13
-     - 0.15
+     - 0.08
+     - 0.18
    * - read delay at ss, -40 C, 1.0 V (ns)
-     - 0.982 (CI row)
-     - 1.102, row read_delay missed
+     - 0.989 (CI row)
+     - 1.117, row read_delay missed
 
 The model follows the slower read, and its nominal offset moves by about
 6% of R_P. The cause of that move was not analysed further, since the
@@ -292,8 +296,9 @@ transistors of the same netlist.
 
 ``make sen-cut`` reads context 0 with a 1% junction difference and a START
 of 1.25 ns, so that SEN ends before the read resolves, at slow and fs, both
-at -40 C and 1.0 V, on the drawn core. The results are given in the table
-below (times after SEN's fall).
+at -40 C and 1.0 V, on the drawn core. A full read of context 1, a stored
+0, follows 30 ns later. The results are given in the table below (times
+after SEN's fall).
 
 .. list-table::
    :header-rows: 1
@@ -302,25 +307,31 @@ below (times after SEN's fall).
      - slow, -40 C, 1.0 V
      - fs, -40 C, 1.0 V
    * - SEN width (ns)
-     - 1.30
-     - 1.30
+     - 1.34
+     - 1.34
    * - OUTP and OUTN when SEN falls (V)
-     - 0.41 and 0.54
-     - 0.02 and 0.82
+     - 0.40 and 0.55
+     - 0.01 and 0.89
    * - last change of Q (ns)
-     - 0.48
-     - 0.17 before the fall
+     - 0.47
+     - 0.21 before the fall
    * - final Q
      - 1
      - 1
    * - both outputs back at 90% of VDD (ns)
-     - 1.70
-     - 1.60
+     - 1.59
+     - 1.50
+   * - next read, a stored 0
+     - resolved, Q cleared
+     - resolved, Q cleared
 
 At slow the read was undecided when SEN fell. The output precharge did not
-end it: the outputs parted, Q was set 0.48 ns after the fall, and the
-outputs were back at 90% of VDD 1.7 ns after it. At fs the read had
-resolved before the fall, and the low output took 1.6 ns to return. Both behaviours agree with the
+end it: the outputs parted, Q was set 0.47 ns after the fall, and the
+outputs were back at 90% of VDD 1.6 ns after it. At fs the read had
+resolved before the fall, and the low output took 1.5 ns to return. At
+both corners the next read resolved and cleared Q, so the clamp-side
+precharge, which feeds the bit lines until read follows SEN down, leaves
+nothing behind for it. Both behaviours agree with the
 specified one (README, Section 2): an undecided read has no defined value,
 every bench counts it as an error, the model drives Q unknown, and the
 capture flop samples Q at least 10 ns after SEN falls.
@@ -358,19 +369,19 @@ cp-read 0.12 fF, and in ctx_select BLP-gate 0.45 fF against BLN-gate
 five corners on the drawn core. The offsets are -1.27% of R_P at tt,
 -0.29% at slow, -1.70% at fast, -0.37% at sf and -0.68% at fs, against a
 target of 0.5% at each. The bisection on the schematic with its estimated
-wire loads gives -0.49% at tt. In the resolve bench of the CI run named in
-the README, the 1% read meant to give a 0 resolves as a 1 at all ten
-points at 1.32 V and at fast, 125 C, 1.0 V. These targets stand in
+wire loads gives -0.29% at tt (Section 2). In the
+resolve bench of the CI run named in the README, the 1% read meant to give
+a 0 resolves as a 1 at all ten points at 1.32 V. These targets stand in
 signoff/pending (core_wiring, resolve_balance, nominal_offset).
 
 12 done across the trip point
 =============================
 
 ``make done-sweep`` finds the nominal trip point at the slow corner on the
-drawn core by the offset bisection (-0.39% of R_P), then reads with the
+drawn core by the offset bisection (-0.29% of R_P), then reads with the
 junction difference in 21 steps of 0.01% of R_P around it and counts the
 rising edges of done in each read. done rose exactly once in every read,
-and every read resolved. The result flipped between -0.42% and -0.41%,
+and every read resolved. The result flipped between -0.27% and -0.26%,
 within the bisection's unresolved band. The case of a done that fires
 twice or on a dip of both outputs near the trip point (case C4 of the
 design review) was not seen.
@@ -379,10 +390,10 @@ design review) was not seen.
 ==========================================================
 
 ``make offset-fast`` runs the offset bisection with 40 mismatch samples at
-the fast corner (ff, 125 C, 1.32 V) on the drawn core. The sigma is 10.7%
-of R_P (worse of the two latch states) with a mean of -1.56%, against
-6.78% at the slow corner in the CI run. With these offsets and the
-junction bias of the delay bench at that corner (0.445 V), the decision
+the fast corner (ff, 125 C, 1.32 V) on the drawn core. The sigma is 11.4%
+of R_P (worse of the two latch states) with a mean of -0.92%, against
+7.83% at the slow corner in the CI run. With these offsets and the
+junction bias of the delay bench at that corner (0.448 V), the decision
 law of the datasheet's estimate (Section 8 of the datasheet) gives the
 mean error rates in the table below. The transistor count of Section 6 is
 set beside them.
@@ -396,18 +407,17 @@ set beside them.
      - Mean
      - Transistors (make tmr50-mismatch, fast)
    * - 50%
-     - 0.054
-     - 0.011
-     - 0.032
-     - 2 of 164 (0.012)
+     - 0.060
+     - 0.018
+     - 0.039
+     - 1 of 164 (0.006)
    * - 100%
-     - 0.0030
-     - 0.000007
-     - 0.0015
+     - 0.0043
+     - 0.00003
+     - 0.0022
      - not run
 
-The estimate expects about 5 wrong reads in 164 at TMR 50%, and the
-transistors gave 2, both reads of a 0, as the estimate's larger rate for a
-stored 0 says. The generator of the datasheet's estimate
-(``make datasheet``) now takes these offsets for the fast corner, but the
-datasheet's generated tables were not regenerated (README, Section 3).
+The estimate expects about 6 wrong reads in 164 at TMR 50%, and the
+transistors gave 1, a read of a 0, as the estimate's larger rate for a
+stored 0 says. The datasheet's generated tables take these offsets for
+the fast corner.

@@ -55,11 +55,11 @@ XNL1 hold readb VSS VSS sg13_lv_nmos w=0.15u l=0.2u  ng=1 ad=0.051p as=0.051p pd
 * Precharge
 * ---------------------------------------------------------------------------
 * Small on the outputs, which see only the latch. They do not end an
-* undecided read: with SEN cut to 1.3 ns on a 1% read at ss, -40 C, 1.0 V
-* (make sen-cut, extracted core) the outputs were at 0.41 and 0.54 V when
-* SEN fell, Q last moved 0.48 ns later and both outputs were back at 90%
-* of VDD 1.7 ns after the fall. At fs, -40 C, 1.0 V that read had
-* resolved and the low output was back 1.6 ns after the fall.
+* undecided read: with SEN cut to 1.34 ns on a 1% read at ss, -40 C, 1.0 V
+* (make sen-cut, extracted core) the outputs were at 0.40 and 0.55 V when
+* SEN fell, Q last moved 0.47 ns later and both outputs were back at 90%
+* of VDD 1.6 ns after the fall. At fs, -40 C, 1.0 V that read had
+* resolved and the low output was back 1.5 ns after the fall.
 XPM2 OUTP SEN  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
 XPM3 OUTN SEN  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
 * A nodes also feed the bit-line charge until hold rises. In the delay

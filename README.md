@@ -101,41 +101,43 @@ behaviour of an undecided read and a timer that starves only its timing
 edge were read by a third before they were built (Section 3 there). The
 timer and smaller REDSA sizes were then built on a compact drawing of the
 core and not kept, because that drawing leaned and missed the read delay
-(harrow-sense failures, Section 1.17).
+(harrow-sense failures, Section 1.17). The precharge of the clamp-side
+nodes was read by a fourth reviewer before it was built (Section 5 of the
+design review).
 
 ## 3 Results
 
 The figures below come from one run of `.ci/run` on a clean clone of main
-with an empty HOME, at commit ff5106d (`make test`: the Python tests and
-`signoff run` of both configurations, 24 minutes on 8 cores while recorded
-runs shared the machine, SIGNOFF OPEN for harrow_sense and SIGNOFF PASS
-for harrow_sense_core). In that run redsa and ctx_select are
-simulated from their extracted layouts (capacitance only) and sen_timer and
-out_latch from their schematics with estimated wire loads. signoff labels
-such a mixed run "on the schematic", because two leaves have no layout.
-The model row compares the real-number model with those transistors, and
-the logic and flow rows come from Icarus and the OpenROAD flow of the
-sequencer. Q carries a 5 fF route to the capture flop, and the energy row
-keeps the costlier of a read of a 0 and a read of a 1. The datasheet
-(doc/datasheet.rst) gives every row and curve with the run that made it;
-its generated tables and plots are still those of the CI run at 931a19b,
-at the same netlists but without the route on Q and with the energy of
-the read of a 0 alone.
+with an empty HOME, at commit 69c0992 (`make test`: the Python tests and
+`signoff run` of both configurations, 15 minutes on 8 cores, SIGNOFF OPEN
+for harrow_sense and SIGNOFF PASS for harrow_sense_core). In that run
+redsa and ctx_select are simulated from their extracted layouts
+(capacitance only) and sen_timer and out_latch from their schematics with
+estimated wire loads. signoff labels such a mixed run "on the schematic",
+because two leaves have no layout. The model row compares the real-number
+model with those transistors, and the logic and flow rows come from
+Icarus and the OpenROAD flow of the sequencer. Q carries a 5 fF route to
+the capture flop, and the energy row keeps the costlier of a read of a 0
+and a read of a 1. The delay bench times both polarities on two read
+paths, once as the first read after the DC state that a standby leaves
+and once 30 ns after another read, and keeps the slowest of the four. The
+datasheet (doc/datasheet.rst) gives every row and curve with the run that
+made it.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | restore_typical: eight contexts, TMR 100%, 0x55 and 0xAA | 0 bits | 0 | tt | met |
 | restore_corners: the same at every corner | 0 bits | 0 | tt, slow, fast, sf, fs | met |
 | restore_codes (own row): 0x33 and 0x0F | 0 bits | 0 | tt | met |
-| read_delay: SEN to Q 50%, flip-flop load and 5 fF route | 1 ns | 0.996 ns | slow, -40 C, 1.0 V (worst of 20) | met, extracted core |
-| read_delay_stretch | 0.5 ns | 0.996 ns | slow, -40 C, 1.0 V | missed (stretch) |
-| offset_sigma: 40 samples, worse of both latch states | 8% of R_P | 6.78% | slow | met, extracted core |
-| offset_sigma_stretch | 5% of R_P | 6.78% | slow | missed (stretch) |
+| read_delay: SEN to Q 50%, flip-flop load and 5 fF route | 1 ns | 0.989 ns | slow, -40 C, 1.0 V (worst of 20) | met, extracted core |
+| read_delay_stretch | 0.5 ns | 0.989 ns | slow, -40 C, 1.0 V | missed (stretch) |
+| offset_sigma: 40 samples, worse of both latch states | 8% of R_P | 7.83% | slow | met, extracted core |
+| offset_sigma_stretch | 5% of R_P | 7.83% | slow | missed (stretch) |
 | tmr50_reads: TMR 50%, worst variations | 0 reads | 0 | tt, slow, fast, sf, fs | met |
-| read_energy: the costlier of a read of 0 and of 1 | 300 fJ | 503 fJ | tt | missed, pending |
-| standby_current | 1 uA | 0.49 uA | fast | met |
-| sen_resolve_margin (own row): SEN width over resolve time from 1% | at least 3 | 3.56 | slow, -40 C, 1.0 V (worst of 20) | met, extracted core |
-| model_delay: model against transistors at TMR 100% | 15% | 0.103% | tt | met, model against extracted core |
+| read_energy: the costlier of a read of 0 and of 1 | 300 fJ | 513 fJ | tt | missed, pending |
+| standby_current | 1 uA | 0.50 uA | fast | met |
+| sen_resolve_margin (own row): SEN width over resolve time from 1% | at least 3 | 3.80 | slow, -40 C, 1.0 V (worst of 20) | met, extracted core |
+| model_delay: model against transistors at TMR 100% | 15% | 0.080% | tt | met, model against extracted core |
 | logic_bench: self-checking sequencer bench, 24 restores | 0 failures | 0 | Icarus | met, logic |
 | logic_reset: unknown or floating outputs after reset | 0 | 0 | Icarus | met, logic |
 | flow_setup_slack: routed, slow and fast, 5% derate | at least 0 ns | 6.63 ns | 10 ns clock | met, flow |
@@ -154,7 +156,16 @@ supply ends, is given in the next table, from the same run.
 
 | Corner | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|
-| read delay (ns) | 0.754 | 0.996 | 0.572 | 0.755 | 0.755 |
+| read delay (ns) | 0.751 | 0.989 | 0.572 | 0.755 | 0.752 |
+
+At slow, -40 C, 1.0 V the read of a 0 that starts from the standby state
+takes 0.989 ns and the same read 30 ns after another read 0.987 ns. The
+offset sigma moved from 6.78% to 7.83% of R_P when the clamp-side
+precharge was added, because its two devices renumber the extracted
+netlist and every sample then draws its mismatch afresh. Paired samples
+on one netlist, with the precharge held off and the former SEN driver,
+differ from the drawn ones by under 1% of R_P
+(harrow-sense failures, Section 1.19).
 
 The flow times the sequencer at its slow corner with the kit's
 1.08 V, 125 C library, because the kit ships no standard-cell library at
@@ -166,20 +177,20 @@ made and timed.
 
 The read delay and the resolve margin were recovered on the drawn core by
 rerouting the read control, wider devices and a longer starving PMOS in
-the timer (harrow-sense failures, Sections 1.13 and 1.14). The read energy
-stays missed. A compact drawing of the core with smaller devices and a
-single-edge timer reached 338 to 367 fJ in three attempts (extracted,
-`signoff sim` of the energy, delay and resolve benches), leaned by more
-than 1% of R_P and missed the read delay, so it was not kept
-(harrow-sense failures, Section 1.17). In the resolve bench of the same CI
-run the 1% read of a 0 resolved as a 1 at all ten points at 1.32 V and at
-fast, 125 C, 1.0 V (resolve.wrong_way), and the two resolve times differ
-by up to 1.49 times (fast, -40 C, 1.0 V). These figures have no row yet
-and stand in signoff/pending.
-The recorded runs, including 200 offset samples (6.36% on the schematic)
-and two wrong reads in 164 at TMR 50% with mismatch at the fast corner of
-the drawn core (none at sf and fs),
-are in harrow-sense recorded runs.
+the timer (harrow-sense failures, Sections 1.13 and 1.14), and the first
+read after a standby by the clamp-side precharge with a stronger SEN
+driver (Section 1.19 there). The read energy stays missed. A compact
+drawing of the core with smaller devices and a single-edge timer reached
+338 to 367 fJ in three attempts (extracted, `signoff sim` of the energy,
+delay and resolve benches), leaned by more than 1% of R_P and missed the
+read delay, so it was not kept (harrow-sense failures, Section 1.17). In
+the resolve bench of the same CI run the 1% read of a 0 resolved as a 1
+at all ten points at 1.32 V (resolve.wrong_way), and the two resolve
+times differ by up to 1.39 times (fast, -40 C, 1.0 V). These figures have
+no row yet and stand in signoff/pending.
+The recorded runs, including 200 offset samples (6.83% on the schematic)
+and TMR 50% with mismatch on the drawn core (one wrong read in 164 at the
+fast corner, none at sf and fs), are in harrow-sense recorded runs.
 
 ## 4 Set-up and use
 
