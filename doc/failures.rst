@@ -530,7 +530,7 @@ which a standby with the supply on leaves. That read of a 0 took
 delay bench at slow, -40 C, 1.0 V, extracted redsa and ctx_select). While
 the IP idled, the nodes kp and kn between each clamp and its open read
 switch charged through the clamp, to 0.76 V 30 ns after a read and
-0.979 V after a standby. The charge held there fed the bit line when the
+0.975 V after a standby. The charge held there fed the bit line when the
 switch closed and kept the clamp off longer, so the A nodes started to
 fall later.
 

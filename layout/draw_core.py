@@ -142,7 +142,8 @@ class Terminal:
 
 @dataclass
 class Placed:
-    """Activ edges in real coordinates, contact columns in template ones."""
+    """Activ edges in real coordinates, contact columns in template ones,
+    and the y span of each column's Metal1."""
     left: int
     right: int
     columns: list
