@@ -565,8 +565,8 @@ against the netlists.
        between clamp and read switch charge through the clamp while the
        IP idles, and a read after a standby is slower than the next one
      - 0.76 V 30 ns after a read and 0.975 V after a standby without it,
-       so a read of a 0 took 1.0035 against 0.9958 ns (extracted, ss,
-       -40 C, 1.0 V)
+       so a read of a 0 took 1.0034 against 0.9956 ns (``signoff sim`` of
+       the delay bench at commit 6070c21, extracted, ss, -40 C, 1.0 V)
    * - redsa
      - NM14, NM15, NM16, NM17
      - 0.3 / 0.13
@@ -707,8 +707,9 @@ against the netlists.
      - 3 / 0.13
      - SEN driver PMOS; the faster edge pays for the clamp-side precharge
      - 94 uA/um in the ss table; SEN rises from 10% to 90% in 185 ps at
-       3 um and 243 ps at 2 um, read follows SEN by 70 and 79 ps
-       (extracted, ss, -40 C, 1.0 V)
+       3 um and 243 ps at 2 um, read follows SEN by 70 and 79 ps (a copy
+       of the delay bench that saves SEN and read, extracted, ss, -40 C,
+       1.0 V)
    * - sen_timer
      - NS0
      - 1 / 0.13

@@ -423,8 +423,8 @@ in the table below.
      - Fix
      - Cover
    * - P1
-     - Alone, the precharge slows every read to 1.009 ns, a narrower A-node
-       precharge lets the A nodes collapse, and an undecided read briefly
-       has both on.
+     - Alone, the precharge slows reads to 1.009 ns, a narrower A-node
+       precharge collapses the A nodes, and an undecided read briefly has
+       both on.
      - SEN driver at 3 um, PM6 kept, README corrected.
-     - Row read_delay.
+     - Row read_delay; ``make sen-cut``.

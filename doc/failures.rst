@@ -567,10 +567,11 @@ core.
      - 0.9889 and 0.9874 ns, met
      - 2.51 fF, 0.10 fF of it to read against 0.34 fF in attempt 1
 
-On the extracted netlist with the precharge written in by hand, a hold
-pull-up of 1.2 um and A-node precharge devices of 0.8 um also recovered
-the time, but six paired offset samples at the slow corner moved outward
-by up to 2.7% of R_P. The review of the precharge also showed by a DC
+On a copy of the former extracted redsa with the precharge written in by
+hand (``signoff sim --schematic`` of the delay and offset benches at
+slow), a hold pull-up of 1.2 um and A-node precharge devices of 0.8 um
+also recovered the time, but of six paired offset samples the largest
+moved outward by 2.7% of R_P. The review of the precharge also showed by a DC
 check that below about 0.67 um the A-node precharge cannot hold the A node
 of the parallel side above the inverter trip point while the bit lines
 charge. Neither change was used. Attempt 3 costs 512.8 fJ at tt
@@ -579,6 +580,7 @@ against 502.7 fJ (``signoff sim`` of the energy bench at tt).
 The offset sigma at the slow corner moved from 6.78% to 7.83% of R_P over
 40 samples (``signoff sim`` of the offset bench at slow). The two new
 devices renumber the extracted netlist, so every sample draws its
-mismatch afresh. The same 10 first samples with PM12 and PM13 held off
-and the former SEN driver, on the same netlist, gave offsets within 1% of
+mismatch afresh. The same 10 first samples (``signoff sim --schematic``
+of the offset bench at slow on a copy of the extracted redsa), with PM12
+and PM13 held off and the former SEN driver, gave offsets within 1% of
 R_P of the drawn ones in each sample.

@@ -69,10 +69,10 @@ XNF1 nf   d5   VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=
 * ---------------------------------------------------------------------------
 * SEN carries the gate to read, the REDSA's precharge gates and the wire.
 * The ss table gives 94 uA/um for the PMOS and 170 uA/um for the NMOS at
-* VGS = VDS = VDD. At 3 um the delay bench at ss, -40 C, 1.0 V on the
-* extracted core sees SEN rise from 10% to 90% in 185 ps, against 243 ps
-* at 2 um, and read follow 70 ps after SEN instead of 79 ps. That pays for
-* the REDSA's clamp-side precharge.
+* VGS = VDS = VDD. At 3 um a copy of the delay bench at ss, -40 C, 1.0 V
+* on the extracted core sees SEN rise from 10% to 90% in 185 ps, against
+* 243 ps at 2 um, and read follow 70 ps after SEN instead of 79 ps. That
+* pays for the REDSA's clamp-side precharge.
 XPS0 SEN  senb VDD VDD sg13_lv_pmos w=3u    l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XNS0 SEN  senb VSS VSS sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
